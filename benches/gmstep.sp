@@ -1,0 +1,59 @@
+* gmstep: gm settling after input-CM steps, and a step into the handover
+
+.include spice/woodgrain.spice
+.include benches/fixture.spice
+.param rng=1 code=16
+.param cmho=2.2
+.csparam vdd={vdd}
+.csparam rng={rng}
+
+* A constant +5 mV differential input makes i(vsense) follow gm. The
+* CM steps 0.3 V to VDD-0.3 V at 2 us and back at 12 us with 10 ns
+* edges, then goes to 0.1 V below the handover at 22 us and steps into
+* it at 32 us.
+Vdd    vdd   0     {vdd}
+Vcm    cms   0     pwl(0 0.3 2u 0.3 2.01u {vdd-0.3} 12u {vdd-0.3} 12.01u 0.3 22u 0.3 22.01u {cmho-0.1} 32u {cmho-0.1} 32.01u {cmho})
+Vid    vid   0     5m
+Ep     inps  cms   vid 0  0.5
+En     inns  cms   vid 0  -0.5
+Rp     inps  inp   1k
+Rn     inns  inn   1k
+
+XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
+Vsense outp  outn  0
+
+.control
+set num_threads=1
+save i(vsense)
++ @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* handover: where the unit-1 N and P pair currents are equal
+let vlo = 1.2
+let vhi = vdd - 0.2
+alter @vcm[pwl] = [ 0 $&vlo 1 $&vlo ]
+dc Vcm $&vlo $&vhi 0.01
+let balance = @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] - abs(@m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas dc cm_handover when balance=0 cross=1
+alterparam cmho = $&cm_handover
+reset
+
+* gm(t) = 2 i(vsense) / 5 mV; final values at the end of each hold
+tran 10n 42u 0 10n
+let gmt = 2*i(vsense)/5m
+meas tran gm_hi avg gmt from=11u to=12u
+meas tran gm_lo avg gmt from=21u to=22u
+meas tran gm_ho avg gmt from=41u to=42u
+let err_up = abs(gmt/gm_hi - 1) - 0.02
+let err_down = abs(gmt/gm_lo - 1) - 0.02
+let err_ho = abs(gmt/gm_ho - 1) - 0.02
+meas tran t_up when err_up=0 cross=last from=2u to=12u
+meas tran t_down when err_down=0 cross=last from=12u to=22u
+meas tran t_ho when err_ho=0 cross=last from=32u to=42u
+let up = 1e6*(t_up - 2u)
+let down = 1e6*(t_down - 12u)
+let ho = 1e6*(t_ho - 32u)
+echo "settle_us = $&up"
+echo "settle_us = $&down"
+echo "settle_ho_us = $&ho"
+.endc
+.end

@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------
+*  wg_cmfb.cir   differential-difference common-mode sensor
+* ------------------------------------------------------------------
+.subckt wg_cmfb VDD VSS OUTP OUTN VCM ICMFB CMO
+
+* tail reference
+XMT0   ICMFB ICMFB VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMT1   TA    ICMFB VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2    $ half of ICMFB each
+XMT2   TB    ICMFB VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2
+
+* sense pairs
+XMA1   SX    OUTP  TA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6    $ 0.35 V overdrive keeps them linear over 1 Vpp
+XMA2   SY    VCM   TA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6
+XMB1   SX    OUTN  TB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6
+XMB2   SY    VCM   TB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6
+
+* loads
+XMX0   SX    SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
+XMY0   SY    SY    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
+
+* output diode
+XMX1   CMO   SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
+XMO    CMO   CMO   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ low-impedance CMO, no second slow pole
+
+.ends

@@ -1,0 +1,135 @@
+* ------------------------------------------------------------------
+*  wg_input.cir   complementary input pairs with square-root gm control
+* ------------------------------------------------------------------
+.subckt wg_input VDD VSS INP INN ITAIL RH RHB DNP DNN DPP DPN ICN ICP
+
+* tail reference
+XMPR   ITAIL ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2    $ unit source, 0.13 V overdrive at I_T
+
+* unit 1 pairs
+XMN1A  DNP   INP   SN1   SN1  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2    $ 12.5 uS at I_T, matched to the P pair
+XMN1B  DNN   INN   SN1   SN1  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMP1A  DPP   INP   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2    $ 12.5 uS at I_T, matched to the N pair
+XMP1B  DPN   INN   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+
+* P-pair replica
+XMRA   RD    INP   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2    $ a copy of the pair device, narrow PMOS would not scale
+XMRB   RD    INN   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+
+* replica current to the loop
+XMRN0A RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2    $ low diode voltage keeps the replica saturated at CM 0.1 V
+XMRN0B RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
+XMRN0C RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
+XMRN1  RQ    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2    $ I_P/3 to the loop
+XMRP0  RQ    RQ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMRP1  RP    RQ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+
+* unit 1 P tail, 3 I_T for the pair and 3 I_T for the replica
+XMTP1A SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP1B SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP1C SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP1D SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP1E SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP1F SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+
+* unit 1 N tail, three times the loop current
+XMTN1A SN1   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN1B SN1   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN1C SN1   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+
+* unit 2 pairs and tails
+XMN2A  DNP   INP   SN2   SN2  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMN2B  DNN   INN   SN2   SN2  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMP2A  DPP   INP   SP2   SP2  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMP2B  DPN   INN   SP2   SP2  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMTP2A SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP2B SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP2C SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTN2A SN2   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN2B SN2   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN2C SN2   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+
+* unit 3 pairs and tails
+XMN3A  DNP   INP   SN3   SN3  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMN3B  DNN   INN   SN3   SN3  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMP3A  DPP   INP   SP3   SP3  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMP3B  DPN   INN   SP3   SP3  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMTP3A SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP3B SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP3C SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTN3A SN3   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN3B SN3   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN3C SN3   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+
+* unit 4 pairs and tails
+XMN4A  DNP   INP   SN4   SN4  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMN4B  DNN   INN   SN4   SN4  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
+XMP4A  DPP   INP   SP4   SP4  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMP4B  DPN   INN   SP4   SP4  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMTP4A SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP4B SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP4C SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTN4A SN4   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN4B SN4   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMTN4C SN4   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+
+* range switches, units 2 to 4
+XMSP1  PTS   RHB   ITAIL VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
+XMSP2  PTS   RH    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
+XMSN1  NTS   RH    NT    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
+XMSN2  NTS   RHB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
+
+* translinear loop references
+XMRC   LA    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMRD   LS    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+
+* translinear loop
+XML1A  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.8  L=8    $ strong inversion, three in parallel carry I_T against I_T/3 in ML4
+XML1B  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.8  L=8
+XML1C  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.8  L=8
+XML2A  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=0.8  L=3.6  $ same K as the NMOS loop devices
+XML2B  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=0.8  L=3.6
+XML2C  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=0.8  L=3.6
+XML4   RP    RP    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=8
+XML3   NL    RP    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=3.6
+XML5   NL    NL    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+
+* I_N returned to the loop node
+XMF1   FB    NL    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMF2   FB    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMF3   LS    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+
+* I_N clamp at I_T
+XMRK   NK    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMK0   NK    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMK1   CQ    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMK2   CQ    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMK3   CQ    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ takes only the part of I_N/3 above I_T
+
+* N tail master and fold copies
+XMK4   NT    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMK5   NT    NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMK6   NT    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ removes the excess, so NT carries min(I_N/3, I_T)
+XMCN   ICN   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XMCP   ICP   RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
+
+* power-on detector
+XMD1   PX    PX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=1
+XMD2A  PX    VDD   PD1   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20   $ four in series make a weak pull-down
+XMD2B  PD1   VDD   PD2   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
+XMD2C  PD2   VDD   PD3   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
+XMD2D  PD3   VDD   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
+XMD3   PY    PX    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1    $ conducts once VDD exceeds |Vtp| + Vtn
+XMD4A  PY    VSS   PU1   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20   $ four in series make a weak pull-up
+XMD4B  PU1   VSS   PU2   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XMD4C  PU2   VSS   PU3   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XMD4D  PU3   VSS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
+XMI1   PZ    PY    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
+XMI2   PZ    PY    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
+XMI3   POR   PZ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
+XMI4   POR   PZ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
+
+* power-up switch
+XMSU   LS    POR   NL    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1    $ opens the I_N mirror while POR is high
+
+.ends

@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------
+#  test_ngspice_decks.py   post scripts and trim on real ngspice output
+# ------------------------------------------------------------------
+import subprocess
+
+import pytest
+
+
+def simulate(deck, folder):
+    folder.mkdir(exist_ok=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr
+    return folder
+
+
+def figures_from(run_post, figures_of, module, folder):
+    result = run_post(module, folder)
+    assert result.returncode == 0, result.stderr
+    return figures_of(result.stdout)
+
+
+def test_gm_cm_deck(tmp_path, cases, run_post, figures_of):
+    folder = simulate(cases / "decks" / "gm_cm.sp", tmp_path / "run")
+    figures = figures_from(run_post, figures_of, "wgmeas.post_gm_cm", folder)
+    # 100 uS x (0.63 + 0.024 x 16), 1 + 0.1 x 1.55^2 at the sweep ends
+    assert figures["gm_mid_us"] == pytest.approx(101.4, abs=1e-4)
+    assert figures["gm_min_us"] == pytest.approx(101.4, abs=1e-4)
+    assert figures["gm_max_us"] == pytest.approx(101.4 * 1.24025, abs=1e-4)
+    assert figures["var_pct"] == pytest.approx(24.025, abs=1e-4)
+
+
+def test_thd_deck(tmp_path, cases, run_post, figures_of):
+    folder = simulate(cases / "decks" / "thd.sp", tmp_path / "run")
+    figures = figures_from(run_post, figures_of, "wgmeas.post_thd", folder)
+    amplitude = 0.05
+    for label, vcm in (("cm_lo", 0.3), ("cm_mid", 1.65), ("cm_hi", 3.0)):
+        cubic = 8 * 2 * vcm / 3.3
+        third = cubic * amplitude ** 2 / 4
+        expected = 100 * third / (1 + 3 * third)
+        assert figures[f"thd_pct_{label}"] == pytest.approx(expected, abs=0.005)
+    assert figures["thd_pct"] == figures["thd_pct_cm_hi"]
+
+
+def test_func_deck(tmp_path, cases, run_post, figures_of):
+    folder = simulate(cases / "decks" / "func.sp", tmp_path / "run")
+    figures = figures_from(run_post, figures_of, "wgmeas.post_func", folder)
+    gm_us = 25 * (0.63 + 0.024 * 16) * (1 + 0.1 * 0.45 ** 2)
+    assert figures["gm_us"] == pytest.approx(gm_us, rel=1e-4)
+    assert figures["gm_err_pct"] == pytest.approx(100 * (gm_us / 25 - 1), abs=0.01)
+    assert figures["ocm_err_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rng, gm_us", [(1, 99.0), (0, 24.75)])
+def test_trim_on_ngspice(tmp_path, cases, run_post, figures_of, rng, gm_us):
+    header = tmp_path / "header.sp"
+    header.write_text(f"* corner header\n.temp 27\n.param vdd=3.3\n"
+                      f".param rng={rng}\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    result = run_post("wgmeas.trim", folder, ["tests/cases/trim/body.sp"], {
+        "SIGNOFF_HEADER":  str(header),
+        "SIGNOFF_NETLIST": str(cases / "decks" / "wg_fake.sp"),
+        "SIGNOFF_RNG":     str(rng),
+        "SIGNOFF_VDD":     "3.3",
+    })
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    # code 15 gives 0.99 of target and code 16 gives 1.014
+    assert figures["code"] == 15
+    assert figures["gm_us"] == pytest.approx(gm_us, abs=1e-4)
+    assert figures["err_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["var_pct"] == pytest.approx(24.025, abs=1e-4)
+    assert len(list(folder.glob("trim_c*.sp"))) <= 8

@@ -1,0 +1,179 @@
+# ------------------------------------------------------------------
+#  trim.py   trim command bench, one ngspice run per code
+# ------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+
+from wgmeas import code_search, gm, script, table
+from wgmeas.script import SimulationError
+
+DV = 0.01
+VALUE = re.compile(r"\s*(i_pos_mid|i_neg_mid)\s*=\s*(\S+)\s*")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def range_setting():
+    text = environment("SIGNOFF_RNG")
+    try:
+        return gm.target(float(text))
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_RNG = {text} is neither 0 nor "
+                              "1") from None
+
+
+def log_failure(log):
+    for line in log.splitlines():
+        stripped = line.strip()
+        if stripped.startswith(("Error", "ERROR")) or "fatal" in stripped.lower():
+            return stripped
+    return None
+
+
+def printed_values(log, run):
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.fullmatch(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{run}: {name} = {text} is not a "
+                                  "number") from None
+        if name in values and values[name] != value:
+            raise SimulationError(f"{run}: {name} is printed twice with "
+                                  "different values")
+        values[name] = value
+    for name in ("i_pos_mid", "i_neg_mid"):
+        if name not in values:
+            raise SimulationError(f"{run}: no value for {name} in {run}.log")
+    return values["i_pos_mid"], values["i_neg_mid"]
+
+
+def absolute_include(line):
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".include":
+        path = words[1].strip('"')
+        if not os.path.isabs(path):
+            return f'.include "{os.path.abspath(path)}"'
+    return line
+
+
+# ------------------------------------------------------------------
+#  one simulation per code
+# ------------------------------------------------------------------
+class Bench:
+
+    def __init__(self, folder, header, netlist, body):
+        self.folder = os.path.abspath(folder)
+        self.header = os.path.abspath(header)
+        self.netlist = os.path.abspath(netlist)
+        self.body = body
+
+    def deck(self, code):
+        lines = self.body.splitlines()
+        controls = [index for index, line in enumerate(lines)
+                    if line.strip().lower() == ".control"]
+        if not controls:
+            raise SimulationError("trim body has no .control section")
+
+        # one thread per run
+        lines.insert(controls[0] + 1, "set num_threads=1")
+
+        # The runs sit in the bench's own folder, so the body's includes
+        # are resolved against the project root, where the command starts.
+        lines = [absolute_include(line) for line in lines]
+        return "\n".join([
+            f"* woodgrain trim search, code {code}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f".param code={code}",
+            *lines,
+        ]) + "\n"
+
+    def simulate(self, code):
+        run = f"trim_c{code}"
+        sweep = os.path.join(self.folder, "gm_sweep.dat")
+        if os.path.exists(sweep):
+            os.remove(sweep)
+        with open(os.path.join(self.folder, f"{run}.sp"), "w") as handle:
+            handle.write(self.deck(code))
+
+        with open(os.path.join(self.folder, f"{run}.log"), "w") as log:
+            try:
+                result = subprocess.run(
+                    ["ngspice", "-b", f"{run}.sp"], cwd=self.folder,
+                    stdout=log, stderr=subprocess.STDOUT,
+                    stdin=subprocess.DEVNULL,
+                    env={**os.environ, "OMP_NUM_THREADS": "1"})
+            except FileNotFoundError:
+                raise SimulationError(f"{run}: ngspice not found") from None
+        with open(os.path.join(self.folder, f"{run}.log"),
+                  errors="replace") as log:
+            text = log.read()
+        if result.returncode != 0:
+            raise SimulationError(f"{run}: ngspice exited with status "
+                                  f"{result.returncode} (see {run}.log)")
+        failure = log_failure(text)
+        if failure:
+            raise SimulationError(f"{run}: ngspice reported '{failure}' "
+                                  f"(see {run}.log)")
+        i_pos, i_neg = printed_values(text, run)
+
+        if not os.path.exists(sweep):
+            raise SimulationError(f"{run}: no gm_sweep.dat written")
+        os.replace(sweep, self.sweep_path(code))
+        return float(gm.gm_pair(i_pos, i_neg, DV))
+
+    def sweep_path(self, code):
+        return os.path.join(self.folder, f"gm_sweep_c{code}.dat")
+
+    def measure(self, code):
+        value = self.simulate(code)
+        print(f"trim: code {code:2d}  gm {value * 1e6:.4g} uS", file=sys.stderr)
+        if value <= 0:
+            raise table.DataError(f"trim_c{code}: gm at mid-supply is "
+                                  f"{value * 1e6:g} uS, not positive")
+        return value
+
+
+# ------------------------------------------------------------------
+#  command bench
+# ------------------------------------------------------------------
+def run():
+    if len(sys.argv) != 2:
+        raise SimulationError("usage: python3 -m wgmeas.trim BODY.sp")
+    with open(sys.argv[1]) as handle:
+        body = handle.read()
+    folder = script.run_folder()
+    goal = range_setting()
+    bench = Bench(folder, environment("SIGNOFF_HEADER"),
+                  environment("SIGNOFF_NETLIST"), body)
+
+    result = code_search.search(bench.measure, goal)
+
+    path = bench.sweep_path(result.code)
+    data = table.read_table(path, ("vcm", "i_pos", "i_neg"))
+    try:
+        sweep = gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], DV)
+    except table.DataError as error:
+        raise table.DataError(f"{path}: {error}") from None
+    script.emit([
+        ("code",    result.code),
+        ("gm_us",   result.gm * 1e6),
+        ("err_pct", gm.error_pct(result.gm, goal)),
+        ("var_pct", gm.variation_pct(sweep)),
+    ])
+
+
+if __name__ == "__main__":
+    script.main("trim", run)

@@ -1,0 +1,1781 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+*  wg_input.sch   schematic of the cell
+* ------------------------------------------------------------------
+* Typed out by tools/cir2sch.py from cells/wg_input.cir. Edit the .cir and
+* rerun make schematics, never this file by hand.
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {wg_input   typed out by tools/cir2sch.py from cells/wg_input.cir, do not edit by hand} -360 -190 0 0 0.5 0.5 {}
+T {ports} -360 -110 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -360 0 0 0 {name=p1
+lab=VDD}
+C {devices/iopin.sym} -360 40 0 0 {name=p2
+lab=VSS}
+C {devices/iopin.sym} -360 80 0 0 {name=p3
+lab=INP}
+C {devices/iopin.sym} -360 120 0 0 {name=p4
+lab=INN}
+C {devices/iopin.sym} -360 160 0 0 {name=p5
+lab=ITAIL}
+C {devices/iopin.sym} -360 200 0 0 {name=p6
+lab=RH}
+C {devices/iopin.sym} -360 240 0 0 {name=p7
+lab=RHB}
+C {devices/iopin.sym} -360 280 0 0 {name=p8
+lab=DNP}
+C {devices/iopin.sym} -360 320 0 0 {name=p9
+lab=DNN}
+C {devices/iopin.sym} -360 360 0 0 {name=p10
+lab=DPP}
+C {devices/iopin.sym} -360 400 0 0 {name=p11
+lab=DPN}
+C {devices/iopin.sym} -360 440 0 0 {name=p12
+lab=ICN}
+C {devices/iopin.sym} -360 480 0 0 {name=p13
+lab=ICP}
+T {tail reference} 0 -110 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 0 0 0 {name=MPR
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 30 100 50 {}
+C {devices/lab_pin.sym} 100 50 0 1 {name=l1
+lab=ITAIL}
+C {devices/lab_pin.sym} 60 0 0 0 {name=l2
+lab=ITAIL}
+N 100 -30 100 -50 {}
+C {devices/lab_pin.sym} 100 -50 0 1 {name=l3
+lab=VDD}
+N 100 0 220 0 {}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4
+lab=VDD}
+T {unit source, 0.13 V overdrive at I_T} 40 70 0 0 0.25 0.25 {}
+T {unit 1 pairs} 0 230 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 340 0 0 {name=MN1A
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 310 100 290 {}
+C {devices/lab_pin.sym} 100 290 0 1 {name=l5
+lab=DNP}
+C {devices/lab_pin.sym} 60 340 0 0 {name=l6
+lab=INP}
+N 100 370 100 390 {}
+C {devices/lab_pin.sym} 100 390 0 1 {name=l7
+lab=SN1}
+N 100 340 220 340 {}
+C {devices/lab_pin.sym} 220 340 0 1 {name=l8
+lab=SN1}
+T {12.5 uS at I_T, matched to the P pair} 40 410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 340 0 0 {name=MN1B
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 310 540 290 {}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l9
+lab=DNN}
+C {devices/lab_pin.sym} 500 340 0 0 {name=l10
+lab=INN}
+N 540 370 540 390 {}
+C {devices/lab_pin.sym} 540 390 0 1 {name=l11
+lab=SN1}
+N 540 340 660 340 {}
+C {devices/lab_pin.sym} 660 340 0 1 {name=l12
+lab=SN1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 340 0 0 {name=MP1A
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 370 980 390 {}
+C {devices/lab_pin.sym} 980 390 0 1 {name=l13
+lab=DPP}
+C {devices/lab_pin.sym} 940 340 0 0 {name=l14
+lab=INP}
+N 980 310 980 290 {}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l15
+lab=SP1}
+N 980 340 1100 340 {}
+C {devices/lab_pin.sym} 1100 340 0 1 {name=l16
+lab=SP1}
+T {12.5 uS at I_T, matched to the N pair} 920 410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 340 0 0 {name=MP1B
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 370 1420 390 {}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l17
+lab=DPN}
+C {devices/lab_pin.sym} 1380 340 0 0 {name=l18
+lab=INN}
+N 1420 310 1420 290 {}
+C {devices/lab_pin.sym} 1420 290 0 1 {name=l19
+lab=SP1}
+N 1420 340 1540 340 {}
+C {devices/lab_pin.sym} 1540 340 0 1 {name=l20
+lab=SP1}
+T {P-pair replica} 0 570 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 680 0 0 {name=MRA
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 710 100 730 {}
+C {devices/lab_pin.sym} 100 730 0 1 {name=l21
+lab=RD}
+C {devices/lab_pin.sym} 60 680 0 0 {name=l22
+lab=INP}
+N 100 650 100 630 {}
+C {devices/lab_pin.sym} 100 630 0 1 {name=l23
+lab=SP1}
+N 100 680 220 680 {}
+C {devices/lab_pin.sym} 220 680 0 1 {name=l24
+lab=SP1}
+T {a copy of the pair device, narrow PMOS would not scale} 40 750 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 680 0 0 {name=MRB
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 710 540 730 {}
+C {devices/lab_pin.sym} 540 730 0 1 {name=l25
+lab=RD}
+C {devices/lab_pin.sym} 500 680 0 0 {name=l26
+lab=INN}
+N 540 650 540 630 {}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l27
+lab=SP1}
+N 540 680 660 680 {}
+C {devices/lab_pin.sym} 660 680 0 1 {name=l28
+lab=SP1}
+T {replica current to the loop} 0 910 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 1020 0 0 {name=MRN0A
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 990 100 970 {}
+C {devices/lab_pin.sym} 100 970 0 1 {name=l29
+lab=RD}
+C {devices/lab_pin.sym} 60 1020 0 0 {name=l30
+lab=RD}
+N 100 1050 100 1070 {}
+C {devices/lab_pin.sym} 100 1070 0 1 {name=l31
+lab=VSS}
+N 100 1020 220 1020 {}
+C {devices/lab_pin.sym} 220 1020 0 1 {name=l32
+lab=VSS}
+T {low diode voltage keeps the replica saturated at CM 0.1 V} 40 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1020 0 0 {name=MRN0B
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 990 540 970 {}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l33
+lab=RD}
+C {devices/lab_pin.sym} 500 1020 0 0 {name=l34
+lab=RD}
+N 540 1050 540 1070 {}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l35
+lab=VSS}
+N 540 1020 660 1020 {}
+C {devices/lab_pin.sym} 660 1020 0 1 {name=l36
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1020 0 0 {name=MRN0C
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 990 980 970 {}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l37
+lab=RD}
+C {devices/lab_pin.sym} 940 1020 0 0 {name=l38
+lab=RD}
+N 980 1050 980 1070 {}
+C {devices/lab_pin.sym} 980 1070 0 1 {name=l39
+lab=VSS}
+N 980 1020 1100 1020 {}
+C {devices/lab_pin.sym} 1100 1020 0 1 {name=l40
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1020 0 0 {name=MRN1
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 990 1420 970 {}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l41
+lab=RQ}
+C {devices/lab_pin.sym} 1380 1020 0 0 {name=l42
+lab=RD}
+N 1420 1050 1420 1070 {}
+C {devices/lab_pin.sym} 1420 1070 0 1 {name=l43
+lab=VSS}
+N 1420 1020 1540 1020 {}
+C {devices/lab_pin.sym} 1540 1020 0 1 {name=l44
+lab=VSS}
+T {I_P/3 to the loop} 1360 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 1240 0 0 {name=MRP0
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 1270 100 1290 {}
+C {devices/lab_pin.sym} 100 1290 0 1 {name=l45
+lab=RQ}
+C {devices/lab_pin.sym} 60 1240 0 0 {name=l46
+lab=RQ}
+N 100 1210 100 1190 {}
+C {devices/lab_pin.sym} 100 1190 0 1 {name=l47
+lab=VDD}
+N 100 1240 220 1240 {}
+C {devices/lab_pin.sym} 220 1240 0 1 {name=l48
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1240 0 0 {name=MRP1
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 1270 540 1290 {}
+C {devices/lab_pin.sym} 540 1290 0 1 {name=l49
+lab=RP}
+C {devices/lab_pin.sym} 500 1240 0 0 {name=l50
+lab=RQ}
+N 540 1210 540 1190 {}
+C {devices/lab_pin.sym} 540 1190 0 1 {name=l51
+lab=VDD}
+N 540 1240 660 1240 {}
+C {devices/lab_pin.sym} 660 1240 0 1 {name=l52
+lab=VDD}
+T {unit 1 P tail, 3 I_T for the pair and 3 I_T for the replica} 0 1470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 1580 0 0 {name=MTP1A
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 1610 100 1630 {}
+C {devices/lab_pin.sym} 100 1630 0 1 {name=l53
+lab=SP1}
+C {devices/lab_pin.sym} 60 1580 0 0 {name=l54
+lab=ITAIL}
+N 100 1550 100 1530 {}
+C {devices/lab_pin.sym} 100 1530 0 1 {name=l55
+lab=VDD}
+N 100 1580 220 1580 {}
+C {devices/lab_pin.sym} 220 1580 0 1 {name=l56
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1580 0 0 {name=MTP1B
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 1610 540 1630 {}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l57
+lab=SP1}
+C {devices/lab_pin.sym} 500 1580 0 0 {name=l58
+lab=ITAIL}
+N 540 1550 540 1530 {}
+C {devices/lab_pin.sym} 540 1530 0 1 {name=l59
+lab=VDD}
+N 540 1580 660 1580 {}
+C {devices/lab_pin.sym} 660 1580 0 1 {name=l60
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 1580 0 0 {name=MTP1C
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 1610 980 1630 {}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l61
+lab=SP1}
+C {devices/lab_pin.sym} 940 1580 0 0 {name=l62
+lab=ITAIL}
+N 980 1550 980 1530 {}
+C {devices/lab_pin.sym} 980 1530 0 1 {name=l63
+lab=VDD}
+N 980 1580 1100 1580 {}
+C {devices/lab_pin.sym} 1100 1580 0 1 {name=l64
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1580 0 0 {name=MTP1D
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 1610 1420 1630 {}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=l65
+lab=SP1}
+C {devices/lab_pin.sym} 1380 1580 0 0 {name=l66
+lab=ITAIL}
+N 1420 1550 1420 1530 {}
+C {devices/lab_pin.sym} 1420 1530 0 1 {name=l67
+lab=VDD}
+N 1420 1580 1540 1580 {}
+C {devices/lab_pin.sym} 1540 1580 0 1 {name=l68
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 1800 0 0 {name=MTP1E
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 1830 100 1850 {}
+C {devices/lab_pin.sym} 100 1850 0 1 {name=l69
+lab=SP1}
+C {devices/lab_pin.sym} 60 1800 0 0 {name=l70
+lab=ITAIL}
+N 100 1770 100 1750 {}
+C {devices/lab_pin.sym} 100 1750 0 1 {name=l71
+lab=VDD}
+N 100 1800 220 1800 {}
+C {devices/lab_pin.sym} 220 1800 0 1 {name=l72
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1800 0 0 {name=MTP1F
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 1830 540 1850 {}
+C {devices/lab_pin.sym} 540 1850 0 1 {name=l73
+lab=SP1}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l74
+lab=ITAIL}
+N 540 1770 540 1750 {}
+C {devices/lab_pin.sym} 540 1750 0 1 {name=l75
+lab=VDD}
+N 540 1800 660 1800 {}
+C {devices/lab_pin.sym} 660 1800 0 1 {name=l76
+lab=VDD}
+T {unit 1 N tail, three times the loop current} 0 2030 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 2140 0 0 {name=MTN1A
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 2110 100 2090 {}
+C {devices/lab_pin.sym} 100 2090 0 1 {name=l77
+lab=SN1}
+C {devices/lab_pin.sym} 60 2140 0 0 {name=l78
+lab=NT}
+N 100 2170 100 2190 {}
+C {devices/lab_pin.sym} 100 2190 0 1 {name=l79
+lab=VSS}
+N 100 2140 220 2140 {}
+C {devices/lab_pin.sym} 220 2140 0 1 {name=l80
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2140 0 0 {name=MTN1B
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 2110 540 2090 {}
+C {devices/lab_pin.sym} 540 2090 0 1 {name=l81
+lab=SN1}
+C {devices/lab_pin.sym} 500 2140 0 0 {name=l82
+lab=NT}
+N 540 2170 540 2190 {}
+C {devices/lab_pin.sym} 540 2190 0 1 {name=l83
+lab=VSS}
+N 540 2140 660 2140 {}
+C {devices/lab_pin.sym} 660 2140 0 1 {name=l84
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 2140 0 0 {name=MTN1C
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 2110 980 2090 {}
+C {devices/lab_pin.sym} 980 2090 0 1 {name=l85
+lab=SN1}
+C {devices/lab_pin.sym} 940 2140 0 0 {name=l86
+lab=NT}
+N 980 2170 980 2190 {}
+C {devices/lab_pin.sym} 980 2190 0 1 {name=l87
+lab=VSS}
+N 980 2140 1100 2140 {}
+C {devices/lab_pin.sym} 1100 2140 0 1 {name=l88
+lab=VSS}
+T {unit 2 pairs and tails} 0 2370 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 2480 0 0 {name=MN2A
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 2450 100 2430 {}
+C {devices/lab_pin.sym} 100 2430 0 1 {name=l89
+lab=DNP}
+C {devices/lab_pin.sym} 60 2480 0 0 {name=l90
+lab=INP}
+N 100 2510 100 2530 {}
+C {devices/lab_pin.sym} 100 2530 0 1 {name=l91
+lab=SN2}
+N 100 2480 220 2480 {}
+C {devices/lab_pin.sym} 220 2480 0 1 {name=l92
+lab=SN2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2480 0 0 {name=MN2B
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 2450 540 2430 {}
+C {devices/lab_pin.sym} 540 2430 0 1 {name=l93
+lab=DNN}
+C {devices/lab_pin.sym} 500 2480 0 0 {name=l94
+lab=INN}
+N 540 2510 540 2530 {}
+C {devices/lab_pin.sym} 540 2530 0 1 {name=l95
+lab=SN2}
+N 540 2480 660 2480 {}
+C {devices/lab_pin.sym} 660 2480 0 1 {name=l96
+lab=SN2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2480 0 0 {name=MP2A
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 2510 980 2530 {}
+C {devices/lab_pin.sym} 980 2530 0 1 {name=l97
+lab=DPP}
+C {devices/lab_pin.sym} 940 2480 0 0 {name=l98
+lab=INP}
+N 980 2450 980 2430 {}
+C {devices/lab_pin.sym} 980 2430 0 1 {name=l99
+lab=SP2}
+N 980 2480 1100 2480 {}
+C {devices/lab_pin.sym} 1100 2480 0 1 {name=l100
+lab=SP2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2480 0 0 {name=MP2B
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 2510 1420 2530 {}
+C {devices/lab_pin.sym} 1420 2530 0 1 {name=l101
+lab=DPN}
+C {devices/lab_pin.sym} 1380 2480 0 0 {name=l102
+lab=INN}
+N 1420 2450 1420 2430 {}
+C {devices/lab_pin.sym} 1420 2430 0 1 {name=l103
+lab=SP2}
+N 1420 2480 1540 2480 {}
+C {devices/lab_pin.sym} 1540 2480 0 1 {name=l104
+lab=SP2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2700 0 0 {name=MTP2A
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 2730 100 2750 {}
+C {devices/lab_pin.sym} 100 2750 0 1 {name=l105
+lab=SP2}
+C {devices/lab_pin.sym} 60 2700 0 0 {name=l106
+lab=PTS}
+N 100 2670 100 2650 {}
+C {devices/lab_pin.sym} 100 2650 0 1 {name=l107
+lab=VDD}
+N 100 2700 220 2700 {}
+C {devices/lab_pin.sym} 220 2700 0 1 {name=l108
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2700 0 0 {name=MTP2B
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 2730 540 2750 {}
+C {devices/lab_pin.sym} 540 2750 0 1 {name=l109
+lab=SP2}
+C {devices/lab_pin.sym} 500 2700 0 0 {name=l110
+lab=PTS}
+N 540 2670 540 2650 {}
+C {devices/lab_pin.sym} 540 2650 0 1 {name=l111
+lab=VDD}
+N 540 2700 660 2700 {}
+C {devices/lab_pin.sym} 660 2700 0 1 {name=l112
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2700 0 0 {name=MTP2C
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 2730 980 2750 {}
+C {devices/lab_pin.sym} 980 2750 0 1 {name=l113
+lab=SP2}
+C {devices/lab_pin.sym} 940 2700 0 0 {name=l114
+lab=PTS}
+N 980 2670 980 2650 {}
+C {devices/lab_pin.sym} 980 2650 0 1 {name=l115
+lab=VDD}
+N 980 2700 1100 2700 {}
+C {devices/lab_pin.sym} 1100 2700 0 1 {name=l116
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2700 0 0 {name=MTN2A
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 2670 1420 2650 {}
+C {devices/lab_pin.sym} 1420 2650 0 1 {name=l117
+lab=SN2}
+C {devices/lab_pin.sym} 1380 2700 0 0 {name=l118
+lab=NTS}
+N 1420 2730 1420 2750 {}
+C {devices/lab_pin.sym} 1420 2750 0 1 {name=l119
+lab=VSS}
+N 1420 2700 1540 2700 {}
+C {devices/lab_pin.sym} 1540 2700 0 1 {name=l120
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 2920 0 0 {name=MTN2B
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 2890 100 2870 {}
+C {devices/lab_pin.sym} 100 2870 0 1 {name=l121
+lab=SN2}
+C {devices/lab_pin.sym} 60 2920 0 0 {name=l122
+lab=NTS}
+N 100 2950 100 2970 {}
+C {devices/lab_pin.sym} 100 2970 0 1 {name=l123
+lab=VSS}
+N 100 2920 220 2920 {}
+C {devices/lab_pin.sym} 220 2920 0 1 {name=l124
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2920 0 0 {name=MTN2C
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 2890 540 2870 {}
+C {devices/lab_pin.sym} 540 2870 0 1 {name=l125
+lab=SN2}
+C {devices/lab_pin.sym} 500 2920 0 0 {name=l126
+lab=NTS}
+N 540 2950 540 2970 {}
+C {devices/lab_pin.sym} 540 2970 0 1 {name=l127
+lab=VSS}
+N 540 2920 660 2920 {}
+C {devices/lab_pin.sym} 660 2920 0 1 {name=l128
+lab=VSS}
+T {unit 3 pairs and tails} 0 3150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3260 0 0 {name=MN3A
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 3230 100 3210 {}
+C {devices/lab_pin.sym} 100 3210 0 1 {name=l129
+lab=DNP}
+C {devices/lab_pin.sym} 60 3260 0 0 {name=l130
+lab=INP}
+N 100 3290 100 3310 {}
+C {devices/lab_pin.sym} 100 3310 0 1 {name=l131
+lab=SN3}
+N 100 3260 220 3260 {}
+C {devices/lab_pin.sym} 220 3260 0 1 {name=l132
+lab=SN3}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3260 0 0 {name=MN3B
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 3230 540 3210 {}
+C {devices/lab_pin.sym} 540 3210 0 1 {name=l133
+lab=DNN}
+C {devices/lab_pin.sym} 500 3260 0 0 {name=l134
+lab=INN}
+N 540 3290 540 3310 {}
+C {devices/lab_pin.sym} 540 3310 0 1 {name=l135
+lab=SN3}
+N 540 3260 660 3260 {}
+C {devices/lab_pin.sym} 660 3260 0 1 {name=l136
+lab=SN3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 3260 0 0 {name=MP3A
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 3290 980 3310 {}
+C {devices/lab_pin.sym} 980 3310 0 1 {name=l137
+lab=DPP}
+C {devices/lab_pin.sym} 940 3260 0 0 {name=l138
+lab=INP}
+N 980 3230 980 3210 {}
+C {devices/lab_pin.sym} 980 3210 0 1 {name=l139
+lab=SP3}
+N 980 3260 1100 3260 {}
+C {devices/lab_pin.sym} 1100 3260 0 1 {name=l140
+lab=SP3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 3260 0 0 {name=MP3B
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 3290 1420 3310 {}
+C {devices/lab_pin.sym} 1420 3310 0 1 {name=l141
+lab=DPN}
+C {devices/lab_pin.sym} 1380 3260 0 0 {name=l142
+lab=INN}
+N 1420 3230 1420 3210 {}
+C {devices/lab_pin.sym} 1420 3210 0 1 {name=l143
+lab=SP3}
+N 1420 3260 1540 3260 {}
+C {devices/lab_pin.sym} 1540 3260 0 1 {name=l144
+lab=SP3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 3480 0 0 {name=MTP3A
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 3510 100 3530 {}
+C {devices/lab_pin.sym} 100 3530 0 1 {name=l145
+lab=SP3}
+C {devices/lab_pin.sym} 60 3480 0 0 {name=l146
+lab=PTS}
+N 100 3450 100 3430 {}
+C {devices/lab_pin.sym} 100 3430 0 1 {name=l147
+lab=VDD}
+N 100 3480 220 3480 {}
+C {devices/lab_pin.sym} 220 3480 0 1 {name=l148
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3480 0 0 {name=MTP3B
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 3510 540 3530 {}
+C {devices/lab_pin.sym} 540 3530 0 1 {name=l149
+lab=SP3}
+C {devices/lab_pin.sym} 500 3480 0 0 {name=l150
+lab=PTS}
+N 540 3450 540 3430 {}
+C {devices/lab_pin.sym} 540 3430 0 1 {name=l151
+lab=VDD}
+N 540 3480 660 3480 {}
+C {devices/lab_pin.sym} 660 3480 0 1 {name=l152
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 3480 0 0 {name=MTP3C
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 3510 980 3530 {}
+C {devices/lab_pin.sym} 980 3530 0 1 {name=l153
+lab=SP3}
+C {devices/lab_pin.sym} 940 3480 0 0 {name=l154
+lab=PTS}
+N 980 3450 980 3430 {}
+C {devices/lab_pin.sym} 980 3430 0 1 {name=l155
+lab=VDD}
+N 980 3480 1100 3480 {}
+C {devices/lab_pin.sym} 1100 3480 0 1 {name=l156
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3480 0 0 {name=MTN3A
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 3450 1420 3430 {}
+C {devices/lab_pin.sym} 1420 3430 0 1 {name=l157
+lab=SN3}
+C {devices/lab_pin.sym} 1380 3480 0 0 {name=l158
+lab=NTS}
+N 1420 3510 1420 3530 {}
+C {devices/lab_pin.sym} 1420 3530 0 1 {name=l159
+lab=VSS}
+N 1420 3480 1540 3480 {}
+C {devices/lab_pin.sym} 1540 3480 0 1 {name=l160
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3700 0 0 {name=MTN3B
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 3670 100 3650 {}
+C {devices/lab_pin.sym} 100 3650 0 1 {name=l161
+lab=SN3}
+C {devices/lab_pin.sym} 60 3700 0 0 {name=l162
+lab=NTS}
+N 100 3730 100 3750 {}
+C {devices/lab_pin.sym} 100 3750 0 1 {name=l163
+lab=VSS}
+N 100 3700 220 3700 {}
+C {devices/lab_pin.sym} 220 3700 0 1 {name=l164
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3700 0 0 {name=MTN3C
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 3670 540 3650 {}
+C {devices/lab_pin.sym} 540 3650 0 1 {name=l165
+lab=SN3}
+C {devices/lab_pin.sym} 500 3700 0 0 {name=l166
+lab=NTS}
+N 540 3730 540 3750 {}
+C {devices/lab_pin.sym} 540 3750 0 1 {name=l167
+lab=VSS}
+N 540 3700 660 3700 {}
+C {devices/lab_pin.sym} 660 3700 0 1 {name=l168
+lab=VSS}
+T {unit 4 pairs and tails} 0 3930 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 4040 0 0 {name=MN4A
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 4010 100 3990 {}
+C {devices/lab_pin.sym} 100 3990 0 1 {name=l169
+lab=DNP}
+C {devices/lab_pin.sym} 60 4040 0 0 {name=l170
+lab=INP}
+N 100 4070 100 4090 {}
+C {devices/lab_pin.sym} 100 4090 0 1 {name=l171
+lab=SN4}
+N 100 4040 220 4040 {}
+C {devices/lab_pin.sym} 220 4040 0 1 {name=l172
+lab=SN4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4040 0 0 {name=MN4B
+W=2.6
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 4010 540 3990 {}
+C {devices/lab_pin.sym} 540 3990 0 1 {name=l173
+lab=DNN}
+C {devices/lab_pin.sym} 500 4040 0 0 {name=l174
+lab=INN}
+N 540 4070 540 4090 {}
+C {devices/lab_pin.sym} 540 4090 0 1 {name=l175
+lab=SN4}
+N 540 4040 660 4040 {}
+C {devices/lab_pin.sym} 660 4040 0 1 {name=l176
+lab=SN4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 4040 0 0 {name=MP4A
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 4070 980 4090 {}
+C {devices/lab_pin.sym} 980 4090 0 1 {name=l177
+lab=DPP}
+C {devices/lab_pin.sym} 940 4040 0 0 {name=l178
+lab=INP}
+N 980 4010 980 3990 {}
+C {devices/lab_pin.sym} 980 3990 0 1 {name=l179
+lab=SP4}
+N 980 4040 1100 4040 {}
+C {devices/lab_pin.sym} 1100 4040 0 1 {name=l180
+lab=SP4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 4040 0 0 {name=MP4B
+W=7
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 4070 1420 4090 {}
+C {devices/lab_pin.sym} 1420 4090 0 1 {name=l181
+lab=DPN}
+C {devices/lab_pin.sym} 1380 4040 0 0 {name=l182
+lab=INN}
+N 1420 4010 1420 3990 {}
+C {devices/lab_pin.sym} 1420 3990 0 1 {name=l183
+lab=SP4}
+N 1420 4040 1540 4040 {}
+C {devices/lab_pin.sym} 1540 4040 0 1 {name=l184
+lab=SP4}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 4260 0 0 {name=MTP4A
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 4290 100 4310 {}
+C {devices/lab_pin.sym} 100 4310 0 1 {name=l185
+lab=SP4}
+C {devices/lab_pin.sym} 60 4260 0 0 {name=l186
+lab=PTS}
+N 100 4230 100 4210 {}
+C {devices/lab_pin.sym} 100 4210 0 1 {name=l187
+lab=VDD}
+N 100 4260 220 4260 {}
+C {devices/lab_pin.sym} 220 4260 0 1 {name=l188
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4260 0 0 {name=MTP4B
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 4290 540 4310 {}
+C {devices/lab_pin.sym} 540 4310 0 1 {name=l189
+lab=SP4}
+C {devices/lab_pin.sym} 500 4260 0 0 {name=l190
+lab=PTS}
+N 540 4230 540 4210 {}
+C {devices/lab_pin.sym} 540 4210 0 1 {name=l191
+lab=VDD}
+N 540 4260 660 4260 {}
+C {devices/lab_pin.sym} 660 4260 0 1 {name=l192
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 4260 0 0 {name=MTP4C
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 4290 980 4310 {}
+C {devices/lab_pin.sym} 980 4310 0 1 {name=l193
+lab=SP4}
+C {devices/lab_pin.sym} 940 4260 0 0 {name=l194
+lab=PTS}
+N 980 4230 980 4210 {}
+C {devices/lab_pin.sym} 980 4210 0 1 {name=l195
+lab=VDD}
+N 980 4260 1100 4260 {}
+C {devices/lab_pin.sym} 1100 4260 0 1 {name=l196
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4260 0 0 {name=MTN4A
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 4230 1420 4210 {}
+C {devices/lab_pin.sym} 1420 4210 0 1 {name=l197
+lab=SN4}
+C {devices/lab_pin.sym} 1380 4260 0 0 {name=l198
+lab=NTS}
+N 1420 4290 1420 4310 {}
+C {devices/lab_pin.sym} 1420 4310 0 1 {name=l199
+lab=VSS}
+N 1420 4260 1540 4260 {}
+C {devices/lab_pin.sym} 1540 4260 0 1 {name=l200
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 4480 0 0 {name=MTN4B
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 4450 100 4430 {}
+C {devices/lab_pin.sym} 100 4430 0 1 {name=l201
+lab=SN4}
+C {devices/lab_pin.sym} 60 4480 0 0 {name=l202
+lab=NTS}
+N 100 4510 100 4530 {}
+C {devices/lab_pin.sym} 100 4530 0 1 {name=l203
+lab=VSS}
+N 100 4480 220 4480 {}
+C {devices/lab_pin.sym} 220 4480 0 1 {name=l204
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4480 0 0 {name=MTN4C
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 4450 540 4430 {}
+C {devices/lab_pin.sym} 540 4430 0 1 {name=l205
+lab=SN4}
+C {devices/lab_pin.sym} 500 4480 0 0 {name=l206
+lab=NTS}
+N 540 4510 540 4530 {}
+C {devices/lab_pin.sym} 540 4530 0 1 {name=l207
+lab=VSS}
+N 540 4480 660 4480 {}
+C {devices/lab_pin.sym} 660 4480 0 1 {name=l208
+lab=VSS}
+T {range switches, units 2 to 4} 0 4710 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 4820 0 0 {name=MSP1
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 4850 100 4870 {}
+C {devices/lab_pin.sym} 100 4870 0 1 {name=l209
+lab=PTS}
+C {devices/lab_pin.sym} 60 4820 0 0 {name=l210
+lab=RHB}
+N 100 4790 100 4770 {}
+C {devices/lab_pin.sym} 100 4770 0 1 {name=l211
+lab=ITAIL}
+N 100 4820 220 4820 {}
+C {devices/lab_pin.sym} 220 4820 0 1 {name=l212
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4820 0 0 {name=MSP2
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 4850 540 4870 {}
+C {devices/lab_pin.sym} 540 4870 0 1 {name=l213
+lab=PTS}
+C {devices/lab_pin.sym} 500 4820 0 0 {name=l214
+lab=RH}
+N 540 4790 540 4770 {}
+C {devices/lab_pin.sym} 540 4770 0 1 {name=l215
+lab=VDD}
+N 540 4820 660 4820 {}
+C {devices/lab_pin.sym} 660 4820 0 1 {name=l216
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 4820 0 0 {name=MSN1
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 4790 980 4770 {}
+C {devices/lab_pin.sym} 980 4770 0 1 {name=l217
+lab=NTS}
+C {devices/lab_pin.sym} 940 4820 0 0 {name=l218
+lab=RH}
+N 980 4850 980 4870 {}
+C {devices/lab_pin.sym} 980 4870 0 1 {name=l219
+lab=NT}
+N 980 4820 1100 4820 {}
+C {devices/lab_pin.sym} 1100 4820 0 1 {name=l220
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4820 0 0 {name=MSN2
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 4790 1420 4770 {}
+C {devices/lab_pin.sym} 1420 4770 0 1 {name=l221
+lab=NTS}
+C {devices/lab_pin.sym} 1380 4820 0 0 {name=l222
+lab=RHB}
+N 1420 4850 1420 4870 {}
+C {devices/lab_pin.sym} 1420 4870 0 1 {name=l223
+lab=VSS}
+N 1420 4820 1540 4820 {}
+C {devices/lab_pin.sym} 1540 4820 0 1 {name=l224
+lab=VSS}
+T {translinear loop references} 0 5050 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 5160 0 0 {name=MRC
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 5190 100 5210 {}
+C {devices/lab_pin.sym} 100 5210 0 1 {name=l225
+lab=LA}
+C {devices/lab_pin.sym} 60 5160 0 0 {name=l226
+lab=ITAIL}
+N 100 5130 100 5110 {}
+C {devices/lab_pin.sym} 100 5110 0 1 {name=l227
+lab=VDD}
+N 100 5160 220 5160 {}
+C {devices/lab_pin.sym} 220 5160 0 1 {name=l228
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 5160 0 0 {name=MRD
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 5190 540 5210 {}
+C {devices/lab_pin.sym} 540 5210 0 1 {name=l229
+lab=LS}
+C {devices/lab_pin.sym} 500 5160 0 0 {name=l230
+lab=ITAIL}
+N 540 5130 540 5110 {}
+C {devices/lab_pin.sym} 540 5110 0 1 {name=l231
+lab=VDD}
+N 540 5160 660 5160 {}
+C {devices/lab_pin.sym} 660 5160 0 1 {name=l232
+lab=VDD}
+T {translinear loop} 0 5390 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 5500 0 0 {name=ML1A
+W=0.8
+L=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 5470 100 5450 {}
+C {devices/lab_pin.sym} 100 5450 0 1 {name=l233
+lab=LA}
+C {devices/lab_pin.sym} 60 5500 0 0 {name=l234
+lab=LA}
+N 100 5530 100 5550 {}
+C {devices/lab_pin.sym} 100 5550 0 1 {name=l235
+lab=VSS}
+N 100 5500 220 5500 {}
+C {devices/lab_pin.sym} 220 5500 0 1 {name=l236
+lab=VSS}
+T {strong inversion, three in parallel carry I_T against I_T/3 in ML4} 40 5570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5500 0 0 {name=ML1B
+W=0.8
+L=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 5470 540 5450 {}
+C {devices/lab_pin.sym} 540 5450 0 1 {name=l237
+lab=LA}
+C {devices/lab_pin.sym} 500 5500 0 0 {name=l238
+lab=LA}
+N 540 5530 540 5550 {}
+C {devices/lab_pin.sym} 540 5550 0 1 {name=l239
+lab=VSS}
+N 540 5500 660 5500 {}
+C {devices/lab_pin.sym} 660 5500 0 1 {name=l240
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 5500 0 0 {name=ML1C
+W=0.8
+L=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 5470 980 5450 {}
+C {devices/lab_pin.sym} 980 5450 0 1 {name=l241
+lab=LA}
+C {devices/lab_pin.sym} 940 5500 0 0 {name=l242
+lab=LA}
+N 980 5530 980 5550 {}
+C {devices/lab_pin.sym} 980 5550 0 1 {name=l243
+lab=VSS}
+N 980 5500 1100 5500 {}
+C {devices/lab_pin.sym} 1100 5500 0 1 {name=l244
+lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 5500 0 0 {name=ML2A
+W=0.8
+L=3.6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 5530 1420 5550 {}
+C {devices/lab_pin.sym} 1420 5550 0 1 {name=l245
+lab=VSS}
+C {devices/lab_pin.sym} 1380 5500 0 0 {name=l246
+lab=LA}
+N 1420 5470 1420 5450 {}
+C {devices/lab_pin.sym} 1420 5450 0 1 {name=l247
+lab=LS}
+N 1420 5500 1540 5500 {}
+C {devices/lab_pin.sym} 1540 5500 0 1 {name=l248
+lab=LS}
+T {same K as the NMOS loop devices} 1360 5570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 5720 0 0 {name=ML2B
+W=0.8
+L=3.6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 5750 100 5770 {}
+C {devices/lab_pin.sym} 100 5770 0 1 {name=l249
+lab=VSS}
+C {devices/lab_pin.sym} 60 5720 0 0 {name=l250
+lab=LA}
+N 100 5690 100 5670 {}
+C {devices/lab_pin.sym} 100 5670 0 1 {name=l251
+lab=LS}
+N 100 5720 220 5720 {}
+C {devices/lab_pin.sym} 220 5720 0 1 {name=l252
+lab=LS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 5720 0 0 {name=ML2C
+W=0.8
+L=3.6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 5750 540 5770 {}
+C {devices/lab_pin.sym} 540 5770 0 1 {name=l253
+lab=VSS}
+C {devices/lab_pin.sym} 500 5720 0 0 {name=l254
+lab=LA}
+N 540 5690 540 5670 {}
+C {devices/lab_pin.sym} 540 5670 0 1 {name=l255
+lab=LS}
+N 540 5720 660 5720 {}
+C {devices/lab_pin.sym} 660 5720 0 1 {name=l256
+lab=LS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 5720 0 0 {name=ML4
+W=1
+L=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 5690 980 5670 {}
+C {devices/lab_pin.sym} 980 5670 0 1 {name=l257
+lab=RP}
+C {devices/lab_pin.sym} 940 5720 0 0 {name=l258
+lab=RP}
+N 980 5750 980 5770 {}
+C {devices/lab_pin.sym} 980 5770 0 1 {name=l259
+lab=VSS}
+N 980 5720 1100 5720 {}
+C {devices/lab_pin.sym} 1100 5720 0 1 {name=l260
+lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 5720 0 0 {name=ML3
+W=1
+L=3.6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 5750 1420 5770 {}
+C {devices/lab_pin.sym} 1420 5770 0 1 {name=l261
+lab=NL}
+C {devices/lab_pin.sym} 1380 5720 0 0 {name=l262
+lab=RP}
+N 1420 5690 1420 5670 {}
+C {devices/lab_pin.sym} 1420 5670 0 1 {name=l263
+lab=LS}
+N 1420 5720 1540 5720 {}
+C {devices/lab_pin.sym} 1540 5720 0 1 {name=l264
+lab=LS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 5940 0 0 {name=ML5
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 5910 100 5890 {}
+C {devices/lab_pin.sym} 100 5890 0 1 {name=l265
+lab=NL}
+C {devices/lab_pin.sym} 60 5940 0 0 {name=l266
+lab=NL}
+N 100 5970 100 5990 {}
+C {devices/lab_pin.sym} 100 5990 0 1 {name=l267
+lab=VSS}
+N 100 5940 220 5940 {}
+C {devices/lab_pin.sym} 220 5940 0 1 {name=l268
+lab=VSS}
+T {I_N returned to the loop node} 0 6170 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 6280 0 0 {name=MF1
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 6250 100 6230 {}
+C {devices/lab_pin.sym} 100 6230 0 1 {name=l269
+lab=FB}
+C {devices/lab_pin.sym} 60 6280 0 0 {name=l270
+lab=NL}
+N 100 6310 100 6330 {}
+C {devices/lab_pin.sym} 100 6330 0 1 {name=l271
+lab=VSS}
+N 100 6280 220 6280 {}
+C {devices/lab_pin.sym} 220 6280 0 1 {name=l272
+lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 6280 0 0 {name=MF2
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 6310 540 6330 {}
+C {devices/lab_pin.sym} 540 6330 0 1 {name=l273
+lab=FB}
+C {devices/lab_pin.sym} 500 6280 0 0 {name=l274
+lab=FB}
+N 540 6250 540 6230 {}
+C {devices/lab_pin.sym} 540 6230 0 1 {name=l275
+lab=VDD}
+N 540 6280 660 6280 {}
+C {devices/lab_pin.sym} 660 6280 0 1 {name=l276
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 6280 0 0 {name=MF3
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 6310 980 6330 {}
+C {devices/lab_pin.sym} 980 6330 0 1 {name=l277
+lab=LS}
+C {devices/lab_pin.sym} 940 6280 0 0 {name=l278
+lab=FB}
+N 980 6250 980 6230 {}
+C {devices/lab_pin.sym} 980 6230 0 1 {name=l279
+lab=VDD}
+N 980 6280 1100 6280 {}
+C {devices/lab_pin.sym} 1100 6280 0 1 {name=l280
+lab=VDD}
+T {I_N clamp at I_T} 0 6510 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 6620 0 0 {name=MRK
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 6650 100 6670 {}
+C {devices/lab_pin.sym} 100 6670 0 1 {name=l281
+lab=NK}
+C {devices/lab_pin.sym} 60 6620 0 0 {name=l282
+lab=ITAIL}
+N 100 6590 100 6570 {}
+C {devices/lab_pin.sym} 100 6570 0 1 {name=l283
+lab=VDD}
+N 100 6620 220 6620 {}
+C {devices/lab_pin.sym} 220 6620 0 1 {name=l284
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 6620 0 0 {name=MK0
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 6590 540 6570 {}
+C {devices/lab_pin.sym} 540 6570 0 1 {name=l285
+lab=NK}
+C {devices/lab_pin.sym} 500 6620 0 0 {name=l286
+lab=NK}
+N 540 6650 540 6670 {}
+C {devices/lab_pin.sym} 540 6670 0 1 {name=l287
+lab=VSS}
+N 540 6620 660 6620 {}
+C {devices/lab_pin.sym} 660 6620 0 1 {name=l288
+lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 6620 0 0 {name=MK1
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 6650 980 6670 {}
+C {devices/lab_pin.sym} 980 6670 0 1 {name=l289
+lab=CQ}
+C {devices/lab_pin.sym} 940 6620 0 0 {name=l290
+lab=FB}
+N 980 6590 980 6570 {}
+C {devices/lab_pin.sym} 980 6570 0 1 {name=l291
+lab=VDD}
+N 980 6620 1100 6620 {}
+C {devices/lab_pin.sym} 1100 6620 0 1 {name=l292
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 6620 0 0 {name=MK2
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 6590 1420 6570 {}
+C {devices/lab_pin.sym} 1420 6570 0 1 {name=l293
+lab=CQ}
+C {devices/lab_pin.sym} 1380 6620 0 0 {name=l294
+lab=NK}
+N 1420 6650 1420 6670 {}
+C {devices/lab_pin.sym} 1420 6670 0 1 {name=l295
+lab=VSS}
+N 1420 6620 1540 6620 {}
+C {devices/lab_pin.sym} 1540 6620 0 1 {name=l296
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 6840 0 0 {name=MK3
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 6810 100 6790 {}
+C {devices/lab_pin.sym} 100 6790 0 1 {name=l297
+lab=CQ}
+C {devices/lab_pin.sym} 60 6840 0 0 {name=l298
+lab=CQ}
+N 100 6870 100 6890 {}
+C {devices/lab_pin.sym} 100 6890 0 1 {name=l299
+lab=VSS}
+N 100 6840 220 6840 {}
+C {devices/lab_pin.sym} 220 6840 0 1 {name=l300
+lab=VSS}
+T {takes only the part of I_N/3 above I_T} 40 6910 0 0 0.25 0.25 {}
+T {N tail master and fold copies} 0 7070 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 7180 0 0 {name=MK4
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 7210 100 7230 {}
+C {devices/lab_pin.sym} 100 7230 0 1 {name=l301
+lab=NT}
+C {devices/lab_pin.sym} 60 7180 0 0 {name=l302
+lab=FB}
+N 100 7150 100 7130 {}
+C {devices/lab_pin.sym} 100 7130 0 1 {name=l303
+lab=VDD}
+N 100 7180 220 7180 {}
+C {devices/lab_pin.sym} 220 7180 0 1 {name=l304
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 7180 0 0 {name=MK5
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 7150 540 7130 {}
+C {devices/lab_pin.sym} 540 7130 0 1 {name=l305
+lab=NT}
+C {devices/lab_pin.sym} 500 7180 0 0 {name=l306
+lab=NT}
+N 540 7210 540 7230 {}
+C {devices/lab_pin.sym} 540 7230 0 1 {name=l307
+lab=VSS}
+N 540 7180 660 7180 {}
+C {devices/lab_pin.sym} 660 7180 0 1 {name=l308
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 7180 0 0 {name=MK6
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 7150 980 7130 {}
+C {devices/lab_pin.sym} 980 7130 0 1 {name=l309
+lab=NT}
+C {devices/lab_pin.sym} 940 7180 0 0 {name=l310
+lab=CQ}
+N 980 7210 980 7230 {}
+C {devices/lab_pin.sym} 980 7230 0 1 {name=l311
+lab=VSS}
+N 980 7180 1100 7180 {}
+C {devices/lab_pin.sym} 1100 7180 0 1 {name=l312
+lab=VSS}
+T {removes the excess, so NT carries min(I_N/3, I_T)} 920 7250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 7180 0 0 {name=MCN
+W=4
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 7150 1420 7130 {}
+C {devices/lab_pin.sym} 1420 7130 0 1 {name=l313
+lab=ICN}
+C {devices/lab_pin.sym} 1380 7180 0 0 {name=l314
+lab=NT}
+N 1420 7210 1420 7230 {}
+C {devices/lab_pin.sym} 1420 7230 0 1 {name=l315
+lab=VSS}
+N 1420 7180 1540 7180 {}
+C {devices/lab_pin.sym} 1540 7180 0 1 {name=l316
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 7400 0 0 {name=MCP
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 7370 100 7350 {}
+C {devices/lab_pin.sym} 100 7350 0 1 {name=l317
+lab=ICP}
+C {devices/lab_pin.sym} 60 7400 0 0 {name=l318
+lab=RD}
+N 100 7430 100 7450 {}
+C {devices/lab_pin.sym} 100 7450 0 1 {name=l319
+lab=VSS}
+N 100 7400 220 7400 {}
+C {devices/lab_pin.sym} 220 7400 0 1 {name=l320
+lab=VSS}
+T {power-on detector} 0 7630 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 7740 0 0 {name=MD1
+W=1
+L=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 7770 100 7790 {}
+C {devices/lab_pin.sym} 100 7790 0 1 {name=l321
+lab=PX}
+C {devices/lab_pin.sym} 60 7740 0 0 {name=l322
+lab=PX}
+N 100 7710 100 7690 {}
+C {devices/lab_pin.sym} 100 7690 0 1 {name=l323
+lab=VDD}
+N 100 7740 220 7740 {}
+C {devices/lab_pin.sym} 220 7740 0 1 {name=l324
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 7740 0 0 {name=MD2A
+W=0.42
+L=20
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 7710 540 7690 {}
+C {devices/lab_pin.sym} 540 7690 0 1 {name=l325
+lab=PX}
+C {devices/lab_pin.sym} 500 7740 0 0 {name=l326
+lab=VDD}
+N 540 7770 540 7790 {}
+C {devices/lab_pin.sym} 540 7790 0 1 {name=l327
+lab=PD1}
+N 540 7740 660 7740 {}
+C {devices/lab_pin.sym} 660 7740 0 1 {name=l328
+lab=VSS}
+T {four in series make a weak pull-down} 480 7810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 7740 0 0 {name=MD2B
+W=0.42
+L=20
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 7710 980 7690 {}
+C {devices/lab_pin.sym} 980 7690 0 1 {name=l329
+lab=PD1}
+C {devices/lab_pin.sym} 940 7740 0 0 {name=l330
+lab=VDD}
+N 980 7770 980 7790 {}
+C {devices/lab_pin.sym} 980 7790 0 1 {name=l331
+lab=PD2}
+N 980 7740 1100 7740 {}
+C {devices/lab_pin.sym} 1100 7740 0 1 {name=l332
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 7740 0 0 {name=MD2C
+W=0.42
+L=20
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 7710 1420 7690 {}
+C {devices/lab_pin.sym} 1420 7690 0 1 {name=l333
+lab=PD2}
+C {devices/lab_pin.sym} 1380 7740 0 0 {name=l334
+lab=VDD}
+N 1420 7770 1420 7790 {}
+C {devices/lab_pin.sym} 1420 7790 0 1 {name=l335
+lab=PD3}
+N 1420 7740 1540 7740 {}
+C {devices/lab_pin.sym} 1540 7740 0 1 {name=l336
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 7960 0 0 {name=MD2D
+W=0.42
+L=20
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 7930 100 7910 {}
+C {devices/lab_pin.sym} 100 7910 0 1 {name=l337
+lab=PD3}
+C {devices/lab_pin.sym} 60 7960 0 0 {name=l338
+lab=VDD}
+N 100 7990 100 8010 {}
+C {devices/lab_pin.sym} 100 8010 0 1 {name=l339
+lab=VSS}
+N 100 7960 220 7960 {}
+C {devices/lab_pin.sym} 220 7960 0 1 {name=l340
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 7960 0 0 {name=MD3
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 7930 540 7910 {}
+C {devices/lab_pin.sym} 540 7910 0 1 {name=l341
+lab=PY}
+C {devices/lab_pin.sym} 500 7960 0 0 {name=l342
+lab=PX}
+N 540 7990 540 8010 {}
+C {devices/lab_pin.sym} 540 8010 0 1 {name=l343
+lab=VSS}
+N 540 7960 660 7960 {}
+C {devices/lab_pin.sym} 660 7960 0 1 {name=l344
+lab=VSS}
+T {conducts once VDD exceeds |Vtp| + Vtn} 480 8030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 7960 0 0 {name=MD4A
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 7990 980 8010 {}
+C {devices/lab_pin.sym} 980 8010 0 1 {name=l345
+lab=PY}
+C {devices/lab_pin.sym} 940 7960 0 0 {name=l346
+lab=VSS}
+N 980 7930 980 7910 {}
+C {devices/lab_pin.sym} 980 7910 0 1 {name=l347
+lab=PU1}
+N 980 7960 1100 7960 {}
+C {devices/lab_pin.sym} 1100 7960 0 1 {name=l348
+lab=VDD}
+T {four in series make a weak pull-up} 920 8030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 7960 0 0 {name=MD4B
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1420 7990 1420 8010 {}
+C {devices/lab_pin.sym} 1420 8010 0 1 {name=l349
+lab=PU1}
+C {devices/lab_pin.sym} 1380 7960 0 0 {name=l350
+lab=VSS}
+N 1420 7930 1420 7910 {}
+C {devices/lab_pin.sym} 1420 7910 0 1 {name=l351
+lab=PU2}
+N 1420 7960 1540 7960 {}
+C {devices/lab_pin.sym} 1540 7960 0 1 {name=l352
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 8180 0 0 {name=MD4C
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 8210 100 8230 {}
+C {devices/lab_pin.sym} 100 8230 0 1 {name=l353
+lab=PU2}
+C {devices/lab_pin.sym} 60 8180 0 0 {name=l354
+lab=VSS}
+N 100 8150 100 8130 {}
+C {devices/lab_pin.sym} 100 8130 0 1 {name=l355
+lab=PU3}
+N 100 8180 220 8180 {}
+C {devices/lab_pin.sym} 220 8180 0 1 {name=l356
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 8180 0 0 {name=MD4D
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 8210 540 8230 {}
+C {devices/lab_pin.sym} 540 8230 0 1 {name=l357
+lab=PU3}
+C {devices/lab_pin.sym} 500 8180 0 0 {name=l358
+lab=VSS}
+N 540 8150 540 8130 {}
+C {devices/lab_pin.sym} 540 8130 0 1 {name=l359
+lab=VDD}
+N 540 8180 660 8180 {}
+C {devices/lab_pin.sym} 660 8180 0 1 {name=l360
+lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 8180 0 0 {name=MI1
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 980 8210 980 8230 {}
+C {devices/lab_pin.sym} 980 8230 0 1 {name=l361
+lab=PZ}
+C {devices/lab_pin.sym} 940 8180 0 0 {name=l362
+lab=PY}
+N 980 8150 980 8130 {}
+C {devices/lab_pin.sym} 980 8130 0 1 {name=l363
+lab=VDD}
+N 980 8180 1100 8180 {}
+C {devices/lab_pin.sym} 1100 8180 0 1 {name=l364
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 8180 0 0 {name=MI2
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 8150 1420 8130 {}
+C {devices/lab_pin.sym} 1420 8130 0 1 {name=l365
+lab=PZ}
+C {devices/lab_pin.sym} 1380 8180 0 0 {name=l366
+lab=PY}
+N 1420 8210 1420 8230 {}
+C {devices/lab_pin.sym} 1420 8230 0 1 {name=l367
+lab=VSS}
+N 1420 8180 1540 8180 {}
+C {devices/lab_pin.sym} 1540 8180 0 1 {name=l368
+lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 8400 0 0 {name=MI3
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 100 8430 100 8450 {}
+C {devices/lab_pin.sym} 100 8450 0 1 {name=l369
+lab=POR}
+C {devices/lab_pin.sym} 60 8400 0 0 {name=l370
+lab=PZ}
+N 100 8370 100 8350 {}
+C {devices/lab_pin.sym} 100 8350 0 1 {name=l371
+lab=VDD}
+N 100 8400 220 8400 {}
+C {devices/lab_pin.sym} 220 8400 0 1 {name=l372
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 8400 0 0 {name=MI4
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 8370 540 8350 {}
+C {devices/lab_pin.sym} 540 8350 0 1 {name=l373
+lab=POR}
+C {devices/lab_pin.sym} 500 8400 0 0 {name=l374
+lab=PZ}
+N 540 8430 540 8450 {}
+C {devices/lab_pin.sym} 540 8450 0 1 {name=l375
+lab=VSS}
+N 540 8400 660 8400 {}
+C {devices/lab_pin.sym} 660 8400 0 1 {name=l376
+lab=VSS}
+T {power-up switch} 0 8630 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 8740 0 0 {name=MSU
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 100 8710 100 8690 {}
+C {devices/lab_pin.sym} 100 8690 0 1 {name=l377
+lab=LS}
+C {devices/lab_pin.sym} 60 8740 0 0 {name=l378
+lab=POR}
+N 100 8770 100 8790 {}
+C {devices/lab_pin.sym} 100 8790 0 1 {name=l379
+lab=NL}
+N 100 8740 220 8740 {}
+C {devices/lab_pin.sym} 220 8740 0 1 {name=l380
+lab=VSS}
+T {opens the I_N mirror while POR is high} 40 8810 0 0 0.25 0.25 {}
