@@ -16,7 +16,7 @@ PYTHON      ?= python3
 XSCHEM      ?= xschem
 SIGNOFF     ?= signoff
 CONFIG      ?= signoff/woodgrain.toml
-CORES       ?= 2
+CORES       ?= $(shell nproc)
 CORNER      ?= tt
 BENCHES     ?= gm_cm trim thd gain cmfb startup gmstep power func
 
@@ -32,7 +32,7 @@ ifneq ($(filter-out wg_%,$(CELLS)),)
 $(error cells/ holds sources not named wg_*: $(filter-out wg_%,$(CELLS)))
 endif
 
-.PHONY: all setup schematics netlists test clean
+.PHONY: all setup schematics netlists test char clean
 .SECONDARY: $(SCHEMATICS) $(SYMBOLS)
 
 # ------------------------------------------------------------------
@@ -99,6 +99,11 @@ spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | setup
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+
+# gm against tail current of one unit pair, the run that sets k
+char:
+	@mkdir -p build/char
+	cd build/char && ngspice -b ../../benches/char/unit_pair_gm.sp | grep '^itail'
 
 clean:
 	rm -rf build

@@ -23,10 +23,8 @@ Rt0    t0s   t0     1k
 Evcm   vcms  0  vdd 0  0.5
 Rvcm   vcms  vcm    1k
 
-* reference current, 10 uA with 10 MOhm; lateref = 1 holds it off
-* until 5 us
-.param lateref=0
-Iref   vdd   iref   pwl(0 {10u*(1-lateref)} {1n+5u*lateref} {10u*(1-lateref)} {2n+5.1u*lateref} 10u)
+* reference current, 10 uA with 10 MOhm
+Iref   vdd   iref   10u
 Rref   vdd   iref   10Meg
 
 * loads: 2 pF MIM and the next cell on each output

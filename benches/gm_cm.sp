@@ -6,10 +6,14 @@
 .csparam vdd={vdd}
 .csparam rng={rng}
 
-* supply and inputs
+* Supply and inputs. A DC sweep of this circuit needs gmin stepping at
+* every point under the simulator's HSPICE mode, so the CM is ramped in
+* a transient at 50 mV/us while the differential input toggles +/-5 mV
+* every 0.5 us. The gm loop settles within 0.5 us, so each half period
+* ends on a settled pair of currents.
 Vdd    vdd   0     {vdd}
-Vcm    cms   0     {vdd/2}
-Vid    vid   0     5m
+Vcm    cms   0     pwl(0 0.1 1u 0.1 {1u + (vdd-0.2)/50k} {vdd-0.1})
+Vid    vid   0     pulse(5m -5m 0.49u 10n 10n 0.49u 1u)
 Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
 Rp     inps  inp   1k
@@ -19,39 +23,57 @@ XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)
 + @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
-let vstop = vdd - 0.1
-let vmid = vdd/2
-let vhigh = vdd - 0.1
+let points = floor((vdd - 0.2)/0.05 + 0.5) + 2
+let tstop = 1u + (points - 1)*1u + 0.1u
+tran 10n $&tstop 0 10n
 
-* sweep at +5 mV, with the unit-1 pair currents
-dc Vcm 0.1 $&vstop 0.05
-let i_pos = i(vsense)
-set sweep_pos = $curplot
+* unit-1 pair currents against CM
 let in_ua = 1e6*(@m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xopen.xin.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id])
 let ip_ua = 1e6*abs(@m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xopen.xin.xmp1b.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas dc tail_n_ua_cm0p1  find in_ua at=0.1
-meas dc tail_p_ua_cm0p1  find ip_ua at=0.1
-meas dc tail_n_ua_cm1p0  find in_ua at=1.0
-meas dc tail_p_ua_cm1p0  find ip_ua at=1.0
-meas dc tail_n_ua_cmmid  find in_ua at=$&vmid
-meas dc tail_p_ua_cmmid  find ip_ua at=$&vmid
-meas dc tail_n_ua_cm2p2  find in_ua at=2.2
-meas dc tail_p_ua_cm2p2  find ip_ua at=2.2
-meas dc tail_n_ua_cmtop  find in_ua at=$&vhigh
-meas dc tail_p_ua_cmtop  find ip_ua at=$&vhigh
+let cmlist = vector(5)
+let cmlist[0] = 0.1
+let cmlist[1] = 1.0
+let cmlist[2] = vdd/2
+let cmlist[3] = 2.2
+let cmlist[4] = vdd - 0.1
+foreach index 0 1 2 3 4
+  let cmnow = cmlist[$index]
+  let t_at = 1u + (cmnow - 0.1)/50k
+  meas tran tail_n find in_ua at=$&t_at
+  meas tran tail_p find ip_ua at=$&t_at
+  echo "tail_n_ua_$index = $&tail_n"
+  echo "tail_p_ua_$index = $&tail_p"
+end
+echo "tail currents 0 to 4 at CM 0.1 V, 1.0 V, VDD/2, 2.2 V, VDD-0.1 V"
 
-* sweep at -5 mV
-alter Vid dc = -5m
-dc Vcm 0.1 $&vstop 0.05
-let vcm = v(cms)
-let i_pos = {$sweep_pos}.i_pos
-let i_neg = i(vsense)
+* one pair of samples a microsecond, late in each half period
+let vcm_k = vector(points)
+let ipos_k = vector(points)
+let ineg_k = vector(points)
+let k = 0
+while k < points
+  let tp = 1u*k + 0.48u
+  let tn = 1u*k + 0.98u
+  meas tran ipk find i(vsense) at=$&tp
+  meas tran ink find i(vsense) at=$&tn
+  meas tran cmk find v(cms) at=$&tp
+  let ipos_k[k] = ipk
+  let ineg_k[k] = ink
+  let vcm_k[k] = cmk
+  let k = k + 1
+end
+set tranplot = $curplot
+setplot new
+let cm = {$tranplot}.vcm_k
+let vcm = cm
+let i_pos = {$tranplot}.ipos_k
+let i_neg = {$tranplot}.ineg_k
+setscale cm
 wrdata gm_cm.dat vcm i_pos i_neg
 echo "vdd = $&vdd" > meta.txt
 echo "rng = $&rng" >> meta.txt

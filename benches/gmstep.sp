@@ -3,16 +3,20 @@
 .include spice/woodgrain.spice
 .include benches/fixture.spice
 .param rng=1 code=16
-.param cmho=2.2
+.param cmho=2.2 search=0
 .csparam vdd={vdd}
 .csparam rng={rng}
 
-* A constant +5 mV differential input makes i(vsense) follow gm. The
-* CM steps 0.3 V to VDD-0.3 V at 2 us and back at 12 us with 10 ns
+* A constant +5 mV differential input makes i(vsense) follow gm. With
+* search = 1 the CM ramps from 1.2 V at 50 mV/us to find the handover.
+* Otherwise it steps 0.3 V to VDD-0.3 V at 2 us and back at 12 us with 10 ns
 * edges, then goes to 0.1 V below the handover at 22 us and steps into
 * it at 32 us.
 Vdd    vdd   0     {vdd}
-Vcm    cms   0     pwl(0 0.3 2u 0.3 2.01u {vdd-0.3} 12u {vdd-0.3} 12.01u 0.3 22u 0.3 22.01u {cmho-0.1} 32u {cmho-0.1} 32.01u {cmho})
+Vstep  cstep 0     pwl(0 0.3 2u 0.3 2.01u {vdd-0.3} 12u {vdd-0.3} 12.01u 0.3 22u 0.3 22.01u {cmho-0.1} 32u {cmho-0.1} 32.01u {cmho})
+Vramp  cramp 0     pwl(0 1.2 1u 1.2 {1u + (vdd-1.4)/50k} {vdd-0.2})
+Estep  cms   cmid  cstep 0  {1-search}
+Eramp  cmid  0     cramp 0  {search}
 Vid    vid   0     5m
 Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
@@ -24,18 +28,20 @@ Vsense outp  outn  0
 
 .control
 set num_threads=1
-save i(vsense)
-+ @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * handover: where the unit-1 N and P pair currents are equal
-let vlo = 1.2
-let vhi = vdd - 0.2
-alter @vcm[pwl] = [ 0 $&vlo 1 $&vlo ]
-dc Vcm $&vlo $&vhi 0.01
+let tramp = 1u + (vdd - 1.4)/50k
+alterparam search = 1
+reset
+save i(vsense) v(cms) @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 10n $&tramp 0 10n
 let balance = @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] - abs(@m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas dc cm_handover when balance=0 cross=1
+meas tran t_handover when balance=0 cross=1
+meas tran cm_handover find v(cms) at=t_handover
+alterparam search = 0
 alterparam cmho = $&cm_handover
 reset
+save i(vsense)
 
 * gm(t) = 2 i(vsense) / 5 mV; final values at the end of each hold
 tran 10n 42u 0 10n

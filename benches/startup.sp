@@ -4,7 +4,7 @@
 .include benches/fixture.spice
 .param rng=1 code=16
 .param cmstart=0
-.param opmode=0 vidop=5m
+.param opmode=0 vidop=5m lateref=0
 .csparam vdd={vdd}
 .csparam rng={rng}
 
@@ -19,6 +19,12 @@ Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
 Rp     inps  inp   1k
 Rn     inns  inn   1k
+
+* With lateref = 1 a bench switch holds the IREF pin at 0 V for 5 us,
+* so the reference reaches the cell after the supply.
+Vlate  late  0     pwl(0 {lateref} 5u {lateref} 5.01u 0)
+Slate  iref  0     late 0  swlate
+.model swlate sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0

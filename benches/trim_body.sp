@@ -8,10 +8,12 @@
 .include benches/fixture.spice
 .csparam vdd={vdd}
 
-* supply and inputs
+* The CM is held at VDD/2 for 2 us, then ramped from 0.1 V at 100 mV/us
+* while the differential input toggles +/-5 mV every 0.25 us (a DC sweep
+* needs gmin stepping at every point under the simulator's HSPICE mode).
 Vdd    vdd   0     {vdd}
-Vcm    cms   0     {vdd/2}
-Vid    vid   0     5m
+Vcm    cms   0     pwl(0 {vdd/2} 2u {vdd/2} 2.01u 0.1 3.5u 0.1 {3.5u + (vdd-0.2)/100k} {vdd-0.1})
+Vid    vid   0     pulse(5m -5m 0.24u 10n 10n 0.24u 0.5u)
 Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
 Rp     inps  inp   1k
@@ -24,25 +26,39 @@ Vsense outp  outn  0
 set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)
-let vstop = vdd - 0.1
+let points = floor((vdd - 0.2)/0.05 + 0.5) + 3
+let tstop = 3.5u + (points - 1)*0.5u + 0.1u
+tran 10n $&tstop 0 10n
 
-let vmid = vdd/2
+* mid-supply pair, late in the second microsecond
+meas tran ipmid find i(vsense) at=1.73u
+meas tran inmid find i(vsense) at=1.98u
+echo "i_pos_mid = $&ipmid"
+echo "i_neg_mid = $&inmid"
 
-* Sweeps at +5 mV and -5 mV. An op ahead of them would leave every
-* sweep point to gmin stepping, so the mid-supply pair is read from
-* the sweeps.
-dc Vcm 0.1 $&vstop 0.05
-let i_pos = i(vsense)
-meas dc i_pos_mid find i_pos at=$&vmid
-echo "i_pos_mid = $&i_pos_mid"
-set sweep_pos = $curplot
-alter Vid dc = -5m
-dc Vcm 0.1 $&vstop 0.05
-let vcm = v(cms)
-let i_neg = i(vsense)
-meas dc i_neg_mid find i_neg at=$&vmid
-echo "i_neg_mid = $&i_neg_mid"
-let i_pos = {$sweep_pos}.i_pos
+* one pair of samples every 0.5 us over the ramp
+let vcm_k = vector(points)
+let ipos_k = vector(points)
+let ineg_k = vector(points)
+let k = 0
+while k < points
+  let tp = 2.5u + 0.5u*k + 0.23u
+  let tn = 2.5u + 0.5u*k + 0.48u
+  meas tran ipk find i(vsense) at=$&tp
+  meas tran ink find i(vsense) at=$&tn
+  meas tran cmk find v(cms) at=$&tp
+  let ipos_k[k] = ipk
+  let ineg_k[k] = ink
+  let vcm_k[k] = cmk
+  let k = k + 1
+end
+set tranplot = $curplot
+setplot new
+let cm = {$tranplot}.vcm_k
+let vcm = cm
+let i_pos = {$tranplot}.ipos_k
+let i_neg = {$tranplot}.ineg_k
+setscale cm
 wrdata gm_sweep.dat vcm i_pos i_neg
 .endc
 .end

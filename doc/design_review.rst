@@ -1,0 +1,144 @@
+==========================================
+Woodgrain-span design review
+==========================================
+
+1  Findings on the plan
+=======================
+
+The plan was read by three reviewers who had no part in it, one for
+ordinary operation, one for limits and mode changes and one for the
+budgets. They worked by hand and ran no simulation. The table below
+gives each finding with its failing case, the fix as built and the run
+or test that now covers it. Figures are from ``signoff sim
+signoff/woodgrain.toml BENCH --corner tt`` runs of 2026-12-24 on the
+schematic, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - The budget put both pairs at I_T at mid-supply, but a fixed P tail
+       keeps the P pair on alone up to about 1.8 to 2.1 V.
+     - serious
+     - The P tails are fixed sources of 3 I_T. The handover sits near
+       VDD - Vsg_P - Vdsat. At tt the unit-1 pairs carry 5.49 uA (P) and
+       0.17 uA (N) at VDD/2, 1.44 uA and 2.23 uA at 2.2 V, and 0 and
+       6.16 uA at VDD - 0.1 V.
+     - gm_cm prints the unit-1 N and P pair currents at CM 0.1 V,
+       1.0 V, VDD/2, 2.2 V and VDD - 0.1 V (``tail_n_ua_0`` to
+       ``tail_p_ua_4``).
+   * - 2
+     - A 4:1 rail ratio with the square-root law leaves gm 11 to 18 %
+       high at the rails, because the pairs work in moderate inversion.
+     - serious
+     - k was set from the simulated gm of one unit pair against its tail
+       current (``make char``, benches/char/unit_pair_gm.sp, tt). With
+       P devices W = 7 um and N devices W = 2.6 um, L = 2 um, the two
+       pairs give 25.0 uS together at I_T = 1.875 uA, and one pair gives
+       25.0 uS at 5.5 uA, so k = 2.93. The design uses k = 3. N-pair
+       bodies are tied to their sources. The loop devices run at about
+       0.3 V overdrive. gm_flat is 9.1 % (high range) and 8.7 % (low
+       range) at tt.
+     - gm_flat, gm_flat_mismatch, gm_flat_stretch (missed at tt, 9.1 %
+       against 8 %, and listed as open).
+   * - 3
+     - CMO as a mirror-load output would be a second dominant pole, and
+       three poles at 2.5 times crossover cost 65 degrees.
+     - serious
+     - The DDA ends in a diode (XMO) that mirrors into the CMFB share of
+       the sinks. Phase margin at tt is 87.2 degrees (high range) and
+       89.8 degrees (low range), worst of the three CMs.
+     - cmfb_pm at CM 0.3 V, VDD/2 and VDD - 0.3 V, both ranges, every
+       corner.
+   * - 4
+     - The tail reference had three values; built from the DAC equation
+       gm would be 17 % high at typical.
+     - moderate
+     - wg_bias gives I_T = (3/16) IREF (13 + code)/29, 1.875 uA at code
+       16. function_tt is 1.3 % (high) and 1.8 % (low) at tt.
+     - function_tt, function.
+   * - 5
+     - Without copies of the pair currents the fold-branch current I_C
+       falls to a quarter at the top of the range.
+     - serious
+     - ICN and ICP carry a third of the unit-1 N and P pair currents to
+       the fold stage, where each unit adds 3/2 of them to its sources
+       and sinks, switched with range. I_C in the unit-1 cascode is
+       4.5 to 4.8 uA over CM 0.2 V to VDD - 0.2 V at tt, and the lowest
+       gain is 65.1 dB.
+     - dc_gain, which prints the unit-1 cascode current (``fold_ua``)
+       at every CM of the gain sweep, and cmfb_pm at three CMs.
+   * - 6
+     - A square-root trim law picks a wrong code at the fast and slow
+       corners.
+     - serious
+     - The trim bench searches the code by simulation at the corner's
+       own conditions, so no law is assumed. The one-measurement
+       procedure with a committed gm-to-code map is not built yet and
+       is listed as open.
+     - trim_error and trim_flat at every corner and both ranges; the
+       pytest cases of the search.
+   * - 7
+     - A power-up switch released by the loop's own current never
+       releases at CM 0 V, and the planned fault would move no figure.
+     - moderate
+     - The switch (XMSU) is driven by a power-on pulse that releases at
+       about |Vtp| + Vtn. Every current of the loop and the fold stage
+       comes from IREF through mirrors, so the built circuit has no
+       zero-current state for the switch to guard. The startup bench run at
+       tt on a copy with XMSU deleted gave 4.71 us against 4.69 us for
+       startup_ocm in the low range, 1.97 us in both cases in the high
+       range, and gm within 0.01 % at VDD/2 in both. The switch moves no
+       figure, so the planted circuit fault is the I_N clamp left out,
+       caught by gm_flat.
+     - startup_ocm and startup_gm with input CM at each rail; the fault
+       ``clamp_left_out``.
+
+2  Cases from the second review
+===============================
+
+A second reading of the plan raised four more cases. Each was run in
+the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Result
+     - Row
+   * - 1
+     - The power-on pulse is spent before a late IREF arrives, so a
+       zero-current state is never left.
+     - Already handled: the built loop and fold stage have no
+       zero-current state. With IREF held off for 5 us after the supply
+       ramp and input CM at VDD, gm at VDD/2 is within 0.01 % and at
+       VDD - 0.3 V within 0.54 % of the references at tt.
+     - startup_late_iref (project row, 2 %).
+   * - 2
+     - Start-up rows measure gm at VDD/2, where only the P pair works,
+       and compare the circuit with itself.
+     - Fixed: after each power-up gm is also measured at VDD - 0.3 V
+       against an operating point (0.54 % at tt), and the output CM there
+       against the operating point (0.17 mV).
+     - startup_gm_top (2 %) and startup_ocm_top (10 mV), project rows.
+   * - 3
+     - The trim procedure is told the corner, which a user trimming a
+       chip does not know.
+     - Not built yet: the trim bench is still a search at the corner's
+       own conditions. The one-measurement procedure with one map a
+       range, used unchanged at every corner, is listed as open.
+     - open item ``trim_procedure``.
+   * - 4
+     - The gm control is tested for stability only where it is idle.
+     - Fixed: the gmstep bench finds the CM where the unit-1 N and P
+       pair currents are equal (2.17 V at tt) and steps the input CM
+       into it from 0.1 V below. gm settles within 2 % in 0.17 us at tt.
+     - gm_loop_handover (project row, 1 us).
