@@ -8,12 +8,12 @@
 .include benches/fixture.spice
 .csparam vdd={vdd}
 
-* The CM is held at VDD/2 for 2 us, then ramped from 0.1 V at 100 mV/us
-* while the differential input toggles +/-5 mV every 0.25 us (a DC sweep
+* The CM is held at VDD/2 for 2 us, then ramped from 0.1 V at 50 mV/us
+* while the differential input toggles +/-5 mV every 0.5 us (a DC sweep
 * needs gmin stepping at every point under the simulator's HSPICE mode).
 Vdd    vdd   0     {vdd}
-Vcm    cms   0     pwl(0 {vdd/2} 2u {vdd/2} 2.01u 0.1 3.5u 0.1 {3.5u + (vdd-0.2)/100k} {vdd-0.1})
-Vid    vid   0     pulse(5m -5m 0.24u 10n 10n 0.24u 0.5u)
+Vcm    cms   0     pwl(0 {vdd/2} 2u {vdd/2} 2.01u 0.1 3.5u 0.1 {3.5u + (vdd-0.2)/50k} {vdd-0.1})
+Vid    vid   0     pulse(5m -5m 0.49u 10n 10n 0.49u 1u)
 Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
 Rp     inps  inp   1k
@@ -27,23 +27,23 @@ set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)
 let points = floor((vdd - 0.2)/0.05 + 0.5) + 3
-let tstop = 3.5u + (points - 1)*0.5u + 0.1u
+let tstop = 2.5u + (points - 1)*1u + 1.1u
 tran 10n $&tstop 0 10n
 
 * mid-supply pair, late in the second microsecond
-meas tran ipmid find i(vsense) at=1.73u
+meas tran ipmid find i(vsense) at=1.48u
 meas tran inmid find i(vsense) at=1.98u
 echo "i_pos_mid = $&ipmid"
 echo "i_neg_mid = $&inmid"
 
-* one pair of samples every 0.5 us over the ramp
+* one pair of samples a microsecond over the ramp
 let vcm_k = vector(points)
 let ipos_k = vector(points)
 let ineg_k = vector(points)
 let k = 0
 while k < points
-  let tp = 2.5u + 0.5u*k + 0.23u
-  let tn = 2.5u + 0.5u*k + 0.48u
+  let tp = 2.5u + 1u*k + 0.48u
+  let tn = 2.5u + 1u*k + 0.98u
   meas tran ipk find i(vsense) at=$&tp
   meas tran ink find i(vsense) at=$&tn
   meas tran cmk find v(cms) at=$&tp
