@@ -49,15 +49,21 @@ let gmt = 2*i(vsense)/5m
 meas tran gm_hi avg gmt from=11u to=12u
 meas tran gm_lo avg gmt from=21u to=22u
 meas tran gm_ho avg gmt from=41u to=42u
-let err_up = abs(gmt/gm_hi - 1) - 0.02
-let err_down = abs(gmt/gm_lo - 1) - 0.02
-let err_ho = abs(gmt/gm_ho - 1) - 0.02
-meas tran t_up when err_up=0 cross=last from=2u to=12u
-meas tran t_down when err_down=0 cross=last from=12u to=22u
-meas tran t_ho when err_ho=0 cross=last from=32u to=42u
-let up = 1e6*(t_up - 2u)
-let down = 1e6*(t_down - 12u)
-let ho = 1e6*(t_ho - 32u)
+
+* Settling time is the last time after a step at which gm lies outside
+* the 2 % band, or 0 when it never leaves the band.
+let out_up = abs(gmt/gm_hi - 1) gt 0.02
+let out_down = abs(gmt/gm_lo - 1) gt 0.02
+let out_ho = abs(gmt/gm_ho - 1) gt 0.02
+let late_up = (time - 2u)*out_up
+let late_down = (time - 12u)*out_down
+let late_ho = (time - 32u)*out_ho
+meas tran t_up max late_up from=2u to=12u
+meas tran t_down max late_down from=12u to=22u
+meas tran t_ho max late_ho from=32u to=42u
+let up = 1e6*t_up
+let down = 1e6*t_down
+let ho = 1e6*t_ho
 echo "settle_us = $&up"
 echo "settle_us = $&down"
 echo "settle_ho_us = $&ho"

@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)
 let points = floor((vdd - 0.2)/0.05 + 0.5) + 3
-let tstop = 2.5u + (points - 1)*1u + 1.1u
+let tstop = 3u + (points - 1)*1u + 1.1u
 tran 10n $&tstop 0 10n
 
 * mid-supply pair, late in the second microsecond
@@ -42,8 +42,8 @@ let ipos_k = vector(points)
 let ineg_k = vector(points)
 let k = 0
 while k < points
-  let tp = 2.5u + 1u*k + 0.48u
-  let tn = 2.5u + 1u*k + 0.98u
+  let tp = 3u + 1u*k + 0.48u
+  let tn = 3u + 1u*k + 0.98u
   meas tran ipk find i(vsense) at=$&tp
   meas tran ink find i(vsense) at=$&tn
   meas tran cmk find v(cms) at=$&tp

@@ -9,10 +9,10 @@ XMT1   TA    ICMFB VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2    $ half 
 XMT2   TB    ICMFB VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=2
 
 * sense pairs
-XMA1   SX    OUTP  TA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6    $ 0.35 V overdrive keeps them linear over 1 Vpp
-XMA2   SY    VCM   TA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6
-XMB1   SX    OUTN  TB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6
-XMB2   SY    VCM   TB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=6
+XMA1   SX    OUTP  TA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4    $ 0.2 V overdrive, linear over 1 Vpp and enough gain for 30 mV of CM error
+XMA2   SY    VCM   TA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4
+XMB1   SX    OUTN  TB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4
+XMB2   SY    VCM   TB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4
 
 * loads
 XMX0   SX    SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2

@@ -26,13 +26,11 @@ XMU1N  DNP   ICN   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=12   L=2
 XMC1P  OUTP  CP    DNN   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=1
 XMC1N  OUTN  CP    DNP   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=1
 
-* unit 1 bottom, each side I_C plus half the P-pair current
+* unit 1 bottom, each side I_C from the CMFB plus half the P-pair current
 XMK1P  OUTP  CN    DPN   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1
 XMK1N  OUTN  CN    DPP   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1
-XMS1P  DPN   BN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2.8  L=2    $ 0.7 I_C, the CMFB share makes up the rest
-XMS1N  DPP   BN    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2.8  L=2
-XMF1P  DPN   CMI   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2.4  L=2    $ 1.5 uA when CMO carries 2.5 uA
-XMF1N  DPP   CMI   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2.4  L=2
+XMF1P  DPN   CMI   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2    $ all of I_C, 5 uA when CMO carries 2.5 uA, for CM accuracy in the low range
+XMF1N  DPP   CMI   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
 XMV1P  DPN   QP    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=3    L=2    $ 3/2 of ICP is half the unit's P-pair current
 XMV1N  DPP   QP    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=3    L=2
 
@@ -56,7 +54,8 @@ XMU4N  DNP   QNS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=12   L=2
 XMC4P  OUTP  CPS   DNN   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=1
 XMC4N  OUTN  CPS   DNP   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=1
 
-* units 2 to 4 bottom
+* units 2 to 4 bottom, 0.7 I_C fixed and 0.3 I_C from the CMFB, which
+* keeps the high range's CMFB crossover below the fold pole
 XMK2P  OUTP  CNS   DPN   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1
 XMK2N  OUTN  CNS   DPP   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1
 XMS2P  DPN   BNS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2.8  L=2

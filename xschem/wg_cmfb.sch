@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 1100 0 0 1 {name=l12
 lab=VSS}
 T {sense pairs} 0 230 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 340 0 0 {name=MA1
-W=1
-L=6
+W=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -101,10 +101,10 @@ lab=TA}
 N 100 340 220 340 {}
 C {devices/lab_pin.sym} 220 340 0 1 {name=l16
 lab=VSS}
-T {0.35 V overdrive keeps them linear over 1 Vpp} 40 410 0 0 0.25 0.25 {}
+T {0.2 V overdrive, linear over 1 Vpp and enough gain for 30 mV of CM error} 40 410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 340 0 0 {name=MA2
-W=1
-L=6
+W=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -121,8 +121,8 @@ N 540 340 660 340 {}
 C {devices/lab_pin.sym} 660 340 0 1 {name=l20
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 340 0 0 {name=MB1
-W=1
-L=6
+W=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -139,8 +139,8 @@ N 980 340 1100 340 {}
 C {devices/lab_pin.sym} 1100 340 0 1 {name=l24
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 340 0 0 {name=MB2
-W=1
-L=6
+W=2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5

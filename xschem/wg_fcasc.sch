@@ -356,7 +356,7 @@ lab=DNP}
 N 540 1120 660 1120 {}
 C {devices/lab_pin.sym} 660 1120 0 1 {name=l68
 lab=VDD}
-T {unit 1 bottom, each side I_C plus half the P-pair current} 0 1350 0 0 0.4 0.4 {}
+T {unit 1 bottom, each side I_C from the CMFB plus half the P-pair current} 0 1350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 1460 0 0 {name=MK1P
 W=4
 L=1
@@ -393,8 +393,8 @@ lab=DPP}
 N 540 1460 660 1460 {}
 C {devices/lab_pin.sym} 660 1460 0 1 {name=l76
 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1460 0 0 {name=MS1P
-W=2.8
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1460 0 0 {name=MF1P
+W=8
 L=2
 nf=1
 mult=1
@@ -404,16 +404,16 @@ N 980 1430 980 1410 {}
 C {devices/lab_pin.sym} 980 1410 0 1 {name=l77
 lab=DPN}
 C {devices/lab_pin.sym} 940 1460 0 0 {name=l78
-lab=BN}
+lab=CMI}
 N 980 1490 980 1510 {}
 C {devices/lab_pin.sym} 980 1510 0 1 {name=l79
 lab=VSS}
 N 980 1460 1100 1460 {}
 C {devices/lab_pin.sym} 1100 1460 0 1 {name=l80
 lab=VSS}
-T {0.7 I_C, the CMFB share makes up the rest} 920 1530 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1460 0 0 {name=MS1N
-W=2.8
+T {all of I_C, 5 uA when CMO carries 2.5 uA, for CM accuracy in the low range} 920 1530 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1460 0 0 {name=MF1N
+W=8
 L=2
 nf=1
 mult=1
@@ -423,15 +423,15 @@ N 1420 1430 1420 1410 {}
 C {devices/lab_pin.sym} 1420 1410 0 1 {name=l81
 lab=DPP}
 C {devices/lab_pin.sym} 1380 1460 0 0 {name=l82
-lab=BN}
+lab=CMI}
 N 1420 1490 1420 1510 {}
 C {devices/lab_pin.sym} 1420 1510 0 1 {name=l83
 lab=VSS}
 N 1420 1460 1540 1460 {}
 C {devices/lab_pin.sym} 1540 1460 0 1 {name=l84
 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 1680 0 0 {name=MF1P
-W=2.4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 1680 0 0 {name=MV1P
+W=3
 L=2
 nf=1
 mult=1
@@ -441,16 +441,16 @@ N 100 1650 100 1630 {}
 C {devices/lab_pin.sym} 100 1630 0 1 {name=l85
 lab=DPN}
 C {devices/lab_pin.sym} 60 1680 0 0 {name=l86
-lab=CMI}
+lab=QP}
 N 100 1710 100 1730 {}
 C {devices/lab_pin.sym} 100 1730 0 1 {name=l87
 lab=VSS}
 N 100 1680 220 1680 {}
 C {devices/lab_pin.sym} 220 1680 0 1 {name=l88
 lab=VSS}
-T {1.5 uA when CMO carries 2.5 uA} 40 1750 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1680 0 0 {name=MF1N
-W=2.4
+T {3/2 of ICP is half the unit's P-pair current} 40 1750 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1680 0 0 {name=MV1N
+W=3
 L=2
 nf=1
 mult=1
@@ -460,49 +460,12 @@ N 540 1650 540 1630 {}
 C {devices/lab_pin.sym} 540 1630 0 1 {name=l89
 lab=DPP}
 C {devices/lab_pin.sym} 500 1680 0 0 {name=l90
-lab=CMI}
+lab=QP}
 N 540 1710 540 1730 {}
 C {devices/lab_pin.sym} 540 1730 0 1 {name=l91
 lab=VSS}
 N 540 1680 660 1680 {}
 C {devices/lab_pin.sym} 660 1680 0 1 {name=l92
-lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1680 0 0 {name=MV1P
-W=3
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X}
-N 980 1650 980 1630 {}
-C {devices/lab_pin.sym} 980 1630 0 1 {name=l93
-lab=DPN}
-C {devices/lab_pin.sym} 940 1680 0 0 {name=l94
-lab=QP}
-N 980 1710 980 1730 {}
-C {devices/lab_pin.sym} 980 1730 0 1 {name=l95
-lab=VSS}
-N 980 1680 1100 1680 {}
-C {devices/lab_pin.sym} 1100 1680 0 1 {name=l96
-lab=VSS}
-T {3/2 of ICP is half the unit's P-pair current} 920 1750 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1680 0 0 {name=MV1N
-W=3
-L=2
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X}
-N 1420 1650 1420 1630 {}
-C {devices/lab_pin.sym} 1420 1630 0 1 {name=l97
-lab=DPP}
-C {devices/lab_pin.sym} 1380 1680 0 0 {name=l98
-lab=QP}
-N 1420 1710 1420 1730 {}
-C {devices/lab_pin.sym} 1420 1730 0 1 {name=l99
-lab=VSS}
-N 1420 1680 1540 1680 {}
-C {devices/lab_pin.sym} 1540 1680 0 1 {name=l100
 lab=VSS}
 T {units 2 to 4 top} 0 1910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2020 0 0 {name=MT2P
@@ -513,15 +476,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 2050 100 2070 {}
-C {devices/lab_pin.sym} 100 2070 0 1 {name=l101
+C {devices/lab_pin.sym} 100 2070 0 1 {name=l93
 lab=DNN}
-C {devices/lab_pin.sym} 60 2020 0 0 {name=l102
+C {devices/lab_pin.sym} 60 2020 0 0 {name=l94
 lab=BPS}
 N 100 1990 100 1970 {}
-C {devices/lab_pin.sym} 100 1970 0 1 {name=l103
+C {devices/lab_pin.sym} 100 1970 0 1 {name=l95
 lab=VDD}
 N 100 2020 220 2020 {}
-C {devices/lab_pin.sym} 220 2020 0 1 {name=l104
+C {devices/lab_pin.sym} 220 2020 0 1 {name=l96
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2020 0 0 {name=MT2N
 W=8
@@ -531,15 +494,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 2050 540 2070 {}
-C {devices/lab_pin.sym} 540 2070 0 1 {name=l105
+C {devices/lab_pin.sym} 540 2070 0 1 {name=l97
 lab=DNP}
-C {devices/lab_pin.sym} 500 2020 0 0 {name=l106
+C {devices/lab_pin.sym} 500 2020 0 0 {name=l98
 lab=BPS}
 N 540 1990 540 1970 {}
-C {devices/lab_pin.sym} 540 1970 0 1 {name=l107
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l99
 lab=VDD}
 N 540 2020 660 2020 {}
-C {devices/lab_pin.sym} 660 2020 0 1 {name=l108
+C {devices/lab_pin.sym} 660 2020 0 1 {name=l100
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2020 0 0 {name=MU2P
 W=12
@@ -549,15 +512,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 2050 980 2070 {}
-C {devices/lab_pin.sym} 980 2070 0 1 {name=l109
+C {devices/lab_pin.sym} 980 2070 0 1 {name=l101
 lab=DNN}
-C {devices/lab_pin.sym} 940 2020 0 0 {name=l110
+C {devices/lab_pin.sym} 940 2020 0 0 {name=l102
 lab=QNS}
 N 980 1990 980 1970 {}
-C {devices/lab_pin.sym} 980 1970 0 1 {name=l111
+C {devices/lab_pin.sym} 980 1970 0 1 {name=l103
 lab=VDD}
 N 980 2020 1100 2020 {}
-C {devices/lab_pin.sym} 1100 2020 0 1 {name=l112
+C {devices/lab_pin.sym} 1100 2020 0 1 {name=l104
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2020 0 0 {name=MU2N
 W=12
@@ -567,15 +530,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1420 2050 1420 2070 {}
-C {devices/lab_pin.sym} 1420 2070 0 1 {name=l113
+C {devices/lab_pin.sym} 1420 2070 0 1 {name=l105
 lab=DNP}
-C {devices/lab_pin.sym} 1380 2020 0 0 {name=l114
+C {devices/lab_pin.sym} 1380 2020 0 0 {name=l106
 lab=QNS}
 N 1420 1990 1420 1970 {}
-C {devices/lab_pin.sym} 1420 1970 0 1 {name=l115
+C {devices/lab_pin.sym} 1420 1970 0 1 {name=l107
 lab=VDD}
 N 1420 2020 1540 2020 {}
-C {devices/lab_pin.sym} 1540 2020 0 1 {name=l116
+C {devices/lab_pin.sym} 1540 2020 0 1 {name=l108
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2240 0 0 {name=MC2P
 W=8
@@ -585,15 +548,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 2270 100 2290 {}
-C {devices/lab_pin.sym} 100 2290 0 1 {name=l117
+C {devices/lab_pin.sym} 100 2290 0 1 {name=l109
 lab=OUTP}
-C {devices/lab_pin.sym} 60 2240 0 0 {name=l118
+C {devices/lab_pin.sym} 60 2240 0 0 {name=l110
 lab=CPS}
 N 100 2210 100 2190 {}
-C {devices/lab_pin.sym} 100 2190 0 1 {name=l119
+C {devices/lab_pin.sym} 100 2190 0 1 {name=l111
 lab=DNN}
 N 100 2240 220 2240 {}
-C {devices/lab_pin.sym} 220 2240 0 1 {name=l120
+C {devices/lab_pin.sym} 220 2240 0 1 {name=l112
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2240 0 0 {name=MC2N
 W=8
@@ -603,15 +566,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 2270 540 2290 {}
-C {devices/lab_pin.sym} 540 2290 0 1 {name=l121
+C {devices/lab_pin.sym} 540 2290 0 1 {name=l113
 lab=OUTN}
-C {devices/lab_pin.sym} 500 2240 0 0 {name=l122
+C {devices/lab_pin.sym} 500 2240 0 0 {name=l114
 lab=CPS}
 N 540 2210 540 2190 {}
-C {devices/lab_pin.sym} 540 2190 0 1 {name=l123
+C {devices/lab_pin.sym} 540 2190 0 1 {name=l115
 lab=DNP}
 N 540 2240 660 2240 {}
-C {devices/lab_pin.sym} 660 2240 0 1 {name=l124
+C {devices/lab_pin.sym} 660 2240 0 1 {name=l116
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2240 0 0 {name=MT3P
 W=8
@@ -621,15 +584,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 2270 980 2290 {}
-C {devices/lab_pin.sym} 980 2290 0 1 {name=l125
+C {devices/lab_pin.sym} 980 2290 0 1 {name=l117
 lab=DNN}
-C {devices/lab_pin.sym} 940 2240 0 0 {name=l126
+C {devices/lab_pin.sym} 940 2240 0 0 {name=l118
 lab=BPS}
 N 980 2210 980 2190 {}
-C {devices/lab_pin.sym} 980 2190 0 1 {name=l127
+C {devices/lab_pin.sym} 980 2190 0 1 {name=l119
 lab=VDD}
 N 980 2240 1100 2240 {}
-C {devices/lab_pin.sym} 1100 2240 0 1 {name=l128
+C {devices/lab_pin.sym} 1100 2240 0 1 {name=l120
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2240 0 0 {name=MT3N
 W=8
@@ -639,15 +602,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1420 2270 1420 2290 {}
-C {devices/lab_pin.sym} 1420 2290 0 1 {name=l129
+C {devices/lab_pin.sym} 1420 2290 0 1 {name=l121
 lab=DNP}
-C {devices/lab_pin.sym} 1380 2240 0 0 {name=l130
+C {devices/lab_pin.sym} 1380 2240 0 0 {name=l122
 lab=BPS}
 N 1420 2210 1420 2190 {}
-C {devices/lab_pin.sym} 1420 2190 0 1 {name=l131
+C {devices/lab_pin.sym} 1420 2190 0 1 {name=l123
 lab=VDD}
 N 1420 2240 1540 2240 {}
-C {devices/lab_pin.sym} 1540 2240 0 1 {name=l132
+C {devices/lab_pin.sym} 1540 2240 0 1 {name=l124
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2460 0 0 {name=MU3P
 W=12
@@ -657,15 +620,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 2490 100 2510 {}
-C {devices/lab_pin.sym} 100 2510 0 1 {name=l133
+C {devices/lab_pin.sym} 100 2510 0 1 {name=l125
 lab=DNN}
-C {devices/lab_pin.sym} 60 2460 0 0 {name=l134
+C {devices/lab_pin.sym} 60 2460 0 0 {name=l126
 lab=QNS}
 N 100 2430 100 2410 {}
-C {devices/lab_pin.sym} 100 2410 0 1 {name=l135
+C {devices/lab_pin.sym} 100 2410 0 1 {name=l127
 lab=VDD}
 N 100 2460 220 2460 {}
-C {devices/lab_pin.sym} 220 2460 0 1 {name=l136
+C {devices/lab_pin.sym} 220 2460 0 1 {name=l128
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2460 0 0 {name=MU3N
 W=12
@@ -675,15 +638,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 2490 540 2510 {}
-C {devices/lab_pin.sym} 540 2510 0 1 {name=l137
+C {devices/lab_pin.sym} 540 2510 0 1 {name=l129
 lab=DNP}
-C {devices/lab_pin.sym} 500 2460 0 0 {name=l138
+C {devices/lab_pin.sym} 500 2460 0 0 {name=l130
 lab=QNS}
 N 540 2430 540 2410 {}
-C {devices/lab_pin.sym} 540 2410 0 1 {name=l139
+C {devices/lab_pin.sym} 540 2410 0 1 {name=l131
 lab=VDD}
 N 540 2460 660 2460 {}
-C {devices/lab_pin.sym} 660 2460 0 1 {name=l140
+C {devices/lab_pin.sym} 660 2460 0 1 {name=l132
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2460 0 0 {name=MC3P
 W=8
@@ -693,15 +656,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 2490 980 2510 {}
-C {devices/lab_pin.sym} 980 2510 0 1 {name=l141
+C {devices/lab_pin.sym} 980 2510 0 1 {name=l133
 lab=OUTP}
-C {devices/lab_pin.sym} 940 2460 0 0 {name=l142
+C {devices/lab_pin.sym} 940 2460 0 0 {name=l134
 lab=CPS}
 N 980 2430 980 2410 {}
-C {devices/lab_pin.sym} 980 2410 0 1 {name=l143
+C {devices/lab_pin.sym} 980 2410 0 1 {name=l135
 lab=DNN}
 N 980 2460 1100 2460 {}
-C {devices/lab_pin.sym} 1100 2460 0 1 {name=l144
+C {devices/lab_pin.sym} 1100 2460 0 1 {name=l136
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2460 0 0 {name=MC3N
 W=8
@@ -711,15 +674,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1420 2490 1420 2510 {}
-C {devices/lab_pin.sym} 1420 2510 0 1 {name=l145
+C {devices/lab_pin.sym} 1420 2510 0 1 {name=l137
 lab=OUTN}
-C {devices/lab_pin.sym} 1380 2460 0 0 {name=l146
+C {devices/lab_pin.sym} 1380 2460 0 0 {name=l138
 lab=CPS}
 N 1420 2430 1420 2410 {}
-C {devices/lab_pin.sym} 1420 2410 0 1 {name=l147
+C {devices/lab_pin.sym} 1420 2410 0 1 {name=l139
 lab=DNP}
 N 1420 2460 1540 2460 {}
-C {devices/lab_pin.sym} 1540 2460 0 1 {name=l148
+C {devices/lab_pin.sym} 1540 2460 0 1 {name=l140
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2680 0 0 {name=MT4P
 W=8
@@ -729,15 +692,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 2710 100 2730 {}
-C {devices/lab_pin.sym} 100 2730 0 1 {name=l149
+C {devices/lab_pin.sym} 100 2730 0 1 {name=l141
 lab=DNN}
-C {devices/lab_pin.sym} 60 2680 0 0 {name=l150
+C {devices/lab_pin.sym} 60 2680 0 0 {name=l142
 lab=BPS}
 N 100 2650 100 2630 {}
-C {devices/lab_pin.sym} 100 2630 0 1 {name=l151
+C {devices/lab_pin.sym} 100 2630 0 1 {name=l143
 lab=VDD}
 N 100 2680 220 2680 {}
-C {devices/lab_pin.sym} 220 2680 0 1 {name=l152
+C {devices/lab_pin.sym} 220 2680 0 1 {name=l144
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2680 0 0 {name=MT4N
 W=8
@@ -747,15 +710,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 2710 540 2730 {}
-C {devices/lab_pin.sym} 540 2730 0 1 {name=l153
+C {devices/lab_pin.sym} 540 2730 0 1 {name=l145
 lab=DNP}
-C {devices/lab_pin.sym} 500 2680 0 0 {name=l154
+C {devices/lab_pin.sym} 500 2680 0 0 {name=l146
 lab=BPS}
 N 540 2650 540 2630 {}
-C {devices/lab_pin.sym} 540 2630 0 1 {name=l155
+C {devices/lab_pin.sym} 540 2630 0 1 {name=l147
 lab=VDD}
 N 540 2680 660 2680 {}
-C {devices/lab_pin.sym} 660 2680 0 1 {name=l156
+C {devices/lab_pin.sym} 660 2680 0 1 {name=l148
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2680 0 0 {name=MU4P
 W=12
@@ -765,15 +728,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 2710 980 2730 {}
-C {devices/lab_pin.sym} 980 2730 0 1 {name=l157
+C {devices/lab_pin.sym} 980 2730 0 1 {name=l149
 lab=DNN}
-C {devices/lab_pin.sym} 940 2680 0 0 {name=l158
+C {devices/lab_pin.sym} 940 2680 0 0 {name=l150
 lab=QNS}
 N 980 2650 980 2630 {}
-C {devices/lab_pin.sym} 980 2630 0 1 {name=l159
+C {devices/lab_pin.sym} 980 2630 0 1 {name=l151
 lab=VDD}
 N 980 2680 1100 2680 {}
-C {devices/lab_pin.sym} 1100 2680 0 1 {name=l160
+C {devices/lab_pin.sym} 1100 2680 0 1 {name=l152
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2680 0 0 {name=MU4N
 W=12
@@ -783,15 +746,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1420 2710 1420 2730 {}
-C {devices/lab_pin.sym} 1420 2730 0 1 {name=l161
+C {devices/lab_pin.sym} 1420 2730 0 1 {name=l153
 lab=DNP}
-C {devices/lab_pin.sym} 1380 2680 0 0 {name=l162
+C {devices/lab_pin.sym} 1380 2680 0 0 {name=l154
 lab=QNS}
 N 1420 2650 1420 2630 {}
-C {devices/lab_pin.sym} 1420 2630 0 1 {name=l163
+C {devices/lab_pin.sym} 1420 2630 0 1 {name=l155
 lab=VDD}
 N 1420 2680 1540 2680 {}
-C {devices/lab_pin.sym} 1540 2680 0 1 {name=l164
+C {devices/lab_pin.sym} 1540 2680 0 1 {name=l156
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2900 0 0 {name=MC4P
 W=8
@@ -801,15 +764,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 2930 100 2950 {}
-C {devices/lab_pin.sym} 100 2950 0 1 {name=l165
+C {devices/lab_pin.sym} 100 2950 0 1 {name=l157
 lab=OUTP}
-C {devices/lab_pin.sym} 60 2900 0 0 {name=l166
+C {devices/lab_pin.sym} 60 2900 0 0 {name=l158
 lab=CPS}
 N 100 2870 100 2850 {}
-C {devices/lab_pin.sym} 100 2850 0 1 {name=l167
+C {devices/lab_pin.sym} 100 2850 0 1 {name=l159
 lab=DNN}
 N 100 2900 220 2900 {}
-C {devices/lab_pin.sym} 220 2900 0 1 {name=l168
+C {devices/lab_pin.sym} 220 2900 0 1 {name=l160
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2900 0 0 {name=MC4N
 W=8
@@ -819,17 +782,18 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 2930 540 2950 {}
-C {devices/lab_pin.sym} 540 2950 0 1 {name=l169
+C {devices/lab_pin.sym} 540 2950 0 1 {name=l161
 lab=OUTN}
-C {devices/lab_pin.sym} 500 2900 0 0 {name=l170
+C {devices/lab_pin.sym} 500 2900 0 0 {name=l162
 lab=CPS}
 N 540 2870 540 2850 {}
-C {devices/lab_pin.sym} 540 2850 0 1 {name=l171
+C {devices/lab_pin.sym} 540 2850 0 1 {name=l163
 lab=DNP}
 N 540 2900 660 2900 {}
-C {devices/lab_pin.sym} 660 2900 0 1 {name=l172
+C {devices/lab_pin.sym} 660 2900 0 1 {name=l164
 lab=VDD}
-T {units 2 to 4 bottom} 0 3130 0 0 0.4 0.4 {}
+T {units 2 to 4 bottom, 0.7 I_C fixed and 0.3 I_C from the CMFB, which
+keeps the high range's CMFB crossover below the fold pole} 0 3110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3240 0 0 {name=MK2P
 W=4
 L=1
@@ -838,15 +802,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 3210 100 3190 {}
-C {devices/lab_pin.sym} 100 3190 0 1 {name=l173
+C {devices/lab_pin.sym} 100 3190 0 1 {name=l165
 lab=OUTP}
-C {devices/lab_pin.sym} 60 3240 0 0 {name=l174
+C {devices/lab_pin.sym} 60 3240 0 0 {name=l166
 lab=CNS}
 N 100 3270 100 3290 {}
-C {devices/lab_pin.sym} 100 3290 0 1 {name=l175
+C {devices/lab_pin.sym} 100 3290 0 1 {name=l167
 lab=DPN}
 N 100 3240 220 3240 {}
-C {devices/lab_pin.sym} 220 3240 0 1 {name=l176
+C {devices/lab_pin.sym} 220 3240 0 1 {name=l168
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3240 0 0 {name=MK2N
 W=4
@@ -856,15 +820,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 3210 540 3190 {}
-C {devices/lab_pin.sym} 540 3190 0 1 {name=l177
+C {devices/lab_pin.sym} 540 3190 0 1 {name=l169
 lab=OUTN}
-C {devices/lab_pin.sym} 500 3240 0 0 {name=l178
+C {devices/lab_pin.sym} 500 3240 0 0 {name=l170
 lab=CNS}
 N 540 3270 540 3290 {}
-C {devices/lab_pin.sym} 540 3290 0 1 {name=l179
+C {devices/lab_pin.sym} 540 3290 0 1 {name=l171
 lab=DPP}
 N 540 3240 660 3240 {}
-C {devices/lab_pin.sym} 660 3240 0 1 {name=l180
+C {devices/lab_pin.sym} 660 3240 0 1 {name=l172
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 3240 0 0 {name=MS2P
 W=2.8
@@ -874,15 +838,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 3210 980 3190 {}
-C {devices/lab_pin.sym} 980 3190 0 1 {name=l181
+C {devices/lab_pin.sym} 980 3190 0 1 {name=l173
 lab=DPN}
-C {devices/lab_pin.sym} 940 3240 0 0 {name=l182
+C {devices/lab_pin.sym} 940 3240 0 0 {name=l174
 lab=BNS}
 N 980 3270 980 3290 {}
-C {devices/lab_pin.sym} 980 3290 0 1 {name=l183
+C {devices/lab_pin.sym} 980 3290 0 1 {name=l175
 lab=VSS}
 N 980 3240 1100 3240 {}
-C {devices/lab_pin.sym} 1100 3240 0 1 {name=l184
+C {devices/lab_pin.sym} 1100 3240 0 1 {name=l176
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3240 0 0 {name=MS2N
 W=2.8
@@ -892,15 +856,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 3210 1420 3190 {}
-C {devices/lab_pin.sym} 1420 3190 0 1 {name=l185
+C {devices/lab_pin.sym} 1420 3190 0 1 {name=l177
 lab=DPP}
-C {devices/lab_pin.sym} 1380 3240 0 0 {name=l186
+C {devices/lab_pin.sym} 1380 3240 0 0 {name=l178
 lab=BNS}
 N 1420 3270 1420 3290 {}
-C {devices/lab_pin.sym} 1420 3290 0 1 {name=l187
+C {devices/lab_pin.sym} 1420 3290 0 1 {name=l179
 lab=VSS}
 N 1420 3240 1540 3240 {}
-C {devices/lab_pin.sym} 1540 3240 0 1 {name=l188
+C {devices/lab_pin.sym} 1540 3240 0 1 {name=l180
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3460 0 0 {name=MF2P
 W=2.4
@@ -910,15 +874,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 3430 100 3410 {}
-C {devices/lab_pin.sym} 100 3410 0 1 {name=l189
+C {devices/lab_pin.sym} 100 3410 0 1 {name=l181
 lab=DPN}
-C {devices/lab_pin.sym} 60 3460 0 0 {name=l190
+C {devices/lab_pin.sym} 60 3460 0 0 {name=l182
 lab=CMS}
 N 100 3490 100 3510 {}
-C {devices/lab_pin.sym} 100 3510 0 1 {name=l191
+C {devices/lab_pin.sym} 100 3510 0 1 {name=l183
 lab=VSS}
 N 100 3460 220 3460 {}
-C {devices/lab_pin.sym} 220 3460 0 1 {name=l192
+C {devices/lab_pin.sym} 220 3460 0 1 {name=l184
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3460 0 0 {name=MF2N
 W=2.4
@@ -928,15 +892,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 3430 540 3410 {}
-C {devices/lab_pin.sym} 540 3410 0 1 {name=l193
+C {devices/lab_pin.sym} 540 3410 0 1 {name=l185
 lab=DPP}
-C {devices/lab_pin.sym} 500 3460 0 0 {name=l194
+C {devices/lab_pin.sym} 500 3460 0 0 {name=l186
 lab=CMS}
 N 540 3490 540 3510 {}
-C {devices/lab_pin.sym} 540 3510 0 1 {name=l195
+C {devices/lab_pin.sym} 540 3510 0 1 {name=l187
 lab=VSS}
 N 540 3460 660 3460 {}
-C {devices/lab_pin.sym} 660 3460 0 1 {name=l196
+C {devices/lab_pin.sym} 660 3460 0 1 {name=l188
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 3460 0 0 {name=MV2P
 W=3
@@ -946,15 +910,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 3430 980 3410 {}
-C {devices/lab_pin.sym} 980 3410 0 1 {name=l197
+C {devices/lab_pin.sym} 980 3410 0 1 {name=l189
 lab=DPN}
-C {devices/lab_pin.sym} 940 3460 0 0 {name=l198
+C {devices/lab_pin.sym} 940 3460 0 0 {name=l190
 lab=QPS}
 N 980 3490 980 3510 {}
-C {devices/lab_pin.sym} 980 3510 0 1 {name=l199
+C {devices/lab_pin.sym} 980 3510 0 1 {name=l191
 lab=VSS}
 N 980 3460 1100 3460 {}
-C {devices/lab_pin.sym} 1100 3460 0 1 {name=l200
+C {devices/lab_pin.sym} 1100 3460 0 1 {name=l192
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3460 0 0 {name=MV2N
 W=3
@@ -964,15 +928,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 3430 1420 3410 {}
-C {devices/lab_pin.sym} 1420 3410 0 1 {name=l201
+C {devices/lab_pin.sym} 1420 3410 0 1 {name=l193
 lab=DPP}
-C {devices/lab_pin.sym} 1380 3460 0 0 {name=l202
+C {devices/lab_pin.sym} 1380 3460 0 0 {name=l194
 lab=QPS}
 N 1420 3490 1420 3510 {}
-C {devices/lab_pin.sym} 1420 3510 0 1 {name=l203
+C {devices/lab_pin.sym} 1420 3510 0 1 {name=l195
 lab=VSS}
 N 1420 3460 1540 3460 {}
-C {devices/lab_pin.sym} 1540 3460 0 1 {name=l204
+C {devices/lab_pin.sym} 1540 3460 0 1 {name=l196
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3680 0 0 {name=MK3P
 W=4
@@ -982,15 +946,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 3650 100 3630 {}
-C {devices/lab_pin.sym} 100 3630 0 1 {name=l205
+C {devices/lab_pin.sym} 100 3630 0 1 {name=l197
 lab=OUTP}
-C {devices/lab_pin.sym} 60 3680 0 0 {name=l206
+C {devices/lab_pin.sym} 60 3680 0 0 {name=l198
 lab=CNS}
 N 100 3710 100 3730 {}
-C {devices/lab_pin.sym} 100 3730 0 1 {name=l207
+C {devices/lab_pin.sym} 100 3730 0 1 {name=l199
 lab=DPN}
 N 100 3680 220 3680 {}
-C {devices/lab_pin.sym} 220 3680 0 1 {name=l208
+C {devices/lab_pin.sym} 220 3680 0 1 {name=l200
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3680 0 0 {name=MK3N
 W=4
@@ -1000,15 +964,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 3650 540 3630 {}
-C {devices/lab_pin.sym} 540 3630 0 1 {name=l209
+C {devices/lab_pin.sym} 540 3630 0 1 {name=l201
 lab=OUTN}
-C {devices/lab_pin.sym} 500 3680 0 0 {name=l210
+C {devices/lab_pin.sym} 500 3680 0 0 {name=l202
 lab=CNS}
 N 540 3710 540 3730 {}
-C {devices/lab_pin.sym} 540 3730 0 1 {name=l211
+C {devices/lab_pin.sym} 540 3730 0 1 {name=l203
 lab=DPP}
 N 540 3680 660 3680 {}
-C {devices/lab_pin.sym} 660 3680 0 1 {name=l212
+C {devices/lab_pin.sym} 660 3680 0 1 {name=l204
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 3680 0 0 {name=MS3P
 W=2.8
@@ -1018,15 +982,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 3650 980 3630 {}
-C {devices/lab_pin.sym} 980 3630 0 1 {name=l213
+C {devices/lab_pin.sym} 980 3630 0 1 {name=l205
 lab=DPN}
-C {devices/lab_pin.sym} 940 3680 0 0 {name=l214
+C {devices/lab_pin.sym} 940 3680 0 0 {name=l206
 lab=BNS}
 N 980 3710 980 3730 {}
-C {devices/lab_pin.sym} 980 3730 0 1 {name=l215
+C {devices/lab_pin.sym} 980 3730 0 1 {name=l207
 lab=VSS}
 N 980 3680 1100 3680 {}
-C {devices/lab_pin.sym} 1100 3680 0 1 {name=l216
+C {devices/lab_pin.sym} 1100 3680 0 1 {name=l208
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3680 0 0 {name=MS3N
 W=2.8
@@ -1036,15 +1000,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 3650 1420 3630 {}
-C {devices/lab_pin.sym} 1420 3630 0 1 {name=l217
+C {devices/lab_pin.sym} 1420 3630 0 1 {name=l209
 lab=DPP}
-C {devices/lab_pin.sym} 1380 3680 0 0 {name=l218
+C {devices/lab_pin.sym} 1380 3680 0 0 {name=l210
 lab=BNS}
 N 1420 3710 1420 3730 {}
-C {devices/lab_pin.sym} 1420 3730 0 1 {name=l219
+C {devices/lab_pin.sym} 1420 3730 0 1 {name=l211
 lab=VSS}
 N 1420 3680 1540 3680 {}
-C {devices/lab_pin.sym} 1540 3680 0 1 {name=l220
+C {devices/lab_pin.sym} 1540 3680 0 1 {name=l212
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3900 0 0 {name=MF3P
 W=2.4
@@ -1054,15 +1018,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 3870 100 3850 {}
-C {devices/lab_pin.sym} 100 3850 0 1 {name=l221
+C {devices/lab_pin.sym} 100 3850 0 1 {name=l213
 lab=DPN}
-C {devices/lab_pin.sym} 60 3900 0 0 {name=l222
+C {devices/lab_pin.sym} 60 3900 0 0 {name=l214
 lab=CMS}
 N 100 3930 100 3950 {}
-C {devices/lab_pin.sym} 100 3950 0 1 {name=l223
+C {devices/lab_pin.sym} 100 3950 0 1 {name=l215
 lab=VSS}
 N 100 3900 220 3900 {}
-C {devices/lab_pin.sym} 220 3900 0 1 {name=l224
+C {devices/lab_pin.sym} 220 3900 0 1 {name=l216
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3900 0 0 {name=MF3N
 W=2.4
@@ -1072,15 +1036,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 3870 540 3850 {}
-C {devices/lab_pin.sym} 540 3850 0 1 {name=l225
+C {devices/lab_pin.sym} 540 3850 0 1 {name=l217
 lab=DPP}
-C {devices/lab_pin.sym} 500 3900 0 0 {name=l226
+C {devices/lab_pin.sym} 500 3900 0 0 {name=l218
 lab=CMS}
 N 540 3930 540 3950 {}
-C {devices/lab_pin.sym} 540 3950 0 1 {name=l227
+C {devices/lab_pin.sym} 540 3950 0 1 {name=l219
 lab=VSS}
 N 540 3900 660 3900 {}
-C {devices/lab_pin.sym} 660 3900 0 1 {name=l228
+C {devices/lab_pin.sym} 660 3900 0 1 {name=l220
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 3900 0 0 {name=MV3P
 W=3
@@ -1090,15 +1054,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 3870 980 3850 {}
-C {devices/lab_pin.sym} 980 3850 0 1 {name=l229
+C {devices/lab_pin.sym} 980 3850 0 1 {name=l221
 lab=DPN}
-C {devices/lab_pin.sym} 940 3900 0 0 {name=l230
+C {devices/lab_pin.sym} 940 3900 0 0 {name=l222
 lab=QPS}
 N 980 3930 980 3950 {}
-C {devices/lab_pin.sym} 980 3950 0 1 {name=l231
+C {devices/lab_pin.sym} 980 3950 0 1 {name=l223
 lab=VSS}
 N 980 3900 1100 3900 {}
-C {devices/lab_pin.sym} 1100 3900 0 1 {name=l232
+C {devices/lab_pin.sym} 1100 3900 0 1 {name=l224
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 3900 0 0 {name=MV3N
 W=3
@@ -1108,15 +1072,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 3870 1420 3850 {}
-C {devices/lab_pin.sym} 1420 3850 0 1 {name=l233
+C {devices/lab_pin.sym} 1420 3850 0 1 {name=l225
 lab=DPP}
-C {devices/lab_pin.sym} 1380 3900 0 0 {name=l234
+C {devices/lab_pin.sym} 1380 3900 0 0 {name=l226
 lab=QPS}
 N 1420 3930 1420 3950 {}
-C {devices/lab_pin.sym} 1420 3950 0 1 {name=l235
+C {devices/lab_pin.sym} 1420 3950 0 1 {name=l227
 lab=VSS}
 N 1420 3900 1540 3900 {}
-C {devices/lab_pin.sym} 1540 3900 0 1 {name=l236
+C {devices/lab_pin.sym} 1540 3900 0 1 {name=l228
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 4120 0 0 {name=MK4P
 W=4
@@ -1126,15 +1090,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 4090 100 4070 {}
-C {devices/lab_pin.sym} 100 4070 0 1 {name=l237
+C {devices/lab_pin.sym} 100 4070 0 1 {name=l229
 lab=OUTP}
-C {devices/lab_pin.sym} 60 4120 0 0 {name=l238
+C {devices/lab_pin.sym} 60 4120 0 0 {name=l230
 lab=CNS}
 N 100 4150 100 4170 {}
-C {devices/lab_pin.sym} 100 4170 0 1 {name=l239
+C {devices/lab_pin.sym} 100 4170 0 1 {name=l231
 lab=DPN}
 N 100 4120 220 4120 {}
-C {devices/lab_pin.sym} 220 4120 0 1 {name=l240
+C {devices/lab_pin.sym} 220 4120 0 1 {name=l232
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4120 0 0 {name=MK4N
 W=4
@@ -1144,15 +1108,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 4090 540 4070 {}
-C {devices/lab_pin.sym} 540 4070 0 1 {name=l241
+C {devices/lab_pin.sym} 540 4070 0 1 {name=l233
 lab=OUTN}
-C {devices/lab_pin.sym} 500 4120 0 0 {name=l242
+C {devices/lab_pin.sym} 500 4120 0 0 {name=l234
 lab=CNS}
 N 540 4150 540 4170 {}
-C {devices/lab_pin.sym} 540 4170 0 1 {name=l243
+C {devices/lab_pin.sym} 540 4170 0 1 {name=l235
 lab=DPP}
 N 540 4120 660 4120 {}
-C {devices/lab_pin.sym} 660 4120 0 1 {name=l244
+C {devices/lab_pin.sym} 660 4120 0 1 {name=l236
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 4120 0 0 {name=MS4P
 W=2.8
@@ -1162,15 +1126,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 4090 980 4070 {}
-C {devices/lab_pin.sym} 980 4070 0 1 {name=l245
+C {devices/lab_pin.sym} 980 4070 0 1 {name=l237
 lab=DPN}
-C {devices/lab_pin.sym} 940 4120 0 0 {name=l246
+C {devices/lab_pin.sym} 940 4120 0 0 {name=l238
 lab=BNS}
 N 980 4150 980 4170 {}
-C {devices/lab_pin.sym} 980 4170 0 1 {name=l247
+C {devices/lab_pin.sym} 980 4170 0 1 {name=l239
 lab=VSS}
 N 980 4120 1100 4120 {}
-C {devices/lab_pin.sym} 1100 4120 0 1 {name=l248
+C {devices/lab_pin.sym} 1100 4120 0 1 {name=l240
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4120 0 0 {name=MS4N
 W=2.8
@@ -1180,15 +1144,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 4090 1420 4070 {}
-C {devices/lab_pin.sym} 1420 4070 0 1 {name=l249
+C {devices/lab_pin.sym} 1420 4070 0 1 {name=l241
 lab=DPP}
-C {devices/lab_pin.sym} 1380 4120 0 0 {name=l250
+C {devices/lab_pin.sym} 1380 4120 0 0 {name=l242
 lab=BNS}
 N 1420 4150 1420 4170 {}
-C {devices/lab_pin.sym} 1420 4170 0 1 {name=l251
+C {devices/lab_pin.sym} 1420 4170 0 1 {name=l243
 lab=VSS}
 N 1420 4120 1540 4120 {}
-C {devices/lab_pin.sym} 1540 4120 0 1 {name=l252
+C {devices/lab_pin.sym} 1540 4120 0 1 {name=l244
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 4340 0 0 {name=MF4P
 W=2.4
@@ -1198,15 +1162,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 4310 100 4290 {}
-C {devices/lab_pin.sym} 100 4290 0 1 {name=l253
+C {devices/lab_pin.sym} 100 4290 0 1 {name=l245
 lab=DPN}
-C {devices/lab_pin.sym} 60 4340 0 0 {name=l254
+C {devices/lab_pin.sym} 60 4340 0 0 {name=l246
 lab=CMS}
 N 100 4370 100 4390 {}
-C {devices/lab_pin.sym} 100 4390 0 1 {name=l255
+C {devices/lab_pin.sym} 100 4390 0 1 {name=l247
 lab=VSS}
 N 100 4340 220 4340 {}
-C {devices/lab_pin.sym} 220 4340 0 1 {name=l256
+C {devices/lab_pin.sym} 220 4340 0 1 {name=l248
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4340 0 0 {name=MF4N
 W=2.4
@@ -1216,15 +1180,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 4310 540 4290 {}
-C {devices/lab_pin.sym} 540 4290 0 1 {name=l257
+C {devices/lab_pin.sym} 540 4290 0 1 {name=l249
 lab=DPP}
-C {devices/lab_pin.sym} 500 4340 0 0 {name=l258
+C {devices/lab_pin.sym} 500 4340 0 0 {name=l250
 lab=CMS}
 N 540 4370 540 4390 {}
-C {devices/lab_pin.sym} 540 4390 0 1 {name=l259
+C {devices/lab_pin.sym} 540 4390 0 1 {name=l251
 lab=VSS}
 N 540 4340 660 4340 {}
-C {devices/lab_pin.sym} 660 4340 0 1 {name=l260
+C {devices/lab_pin.sym} 660 4340 0 1 {name=l252
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 4340 0 0 {name=MV4P
 W=3
@@ -1234,15 +1198,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 4310 980 4290 {}
-C {devices/lab_pin.sym} 980 4290 0 1 {name=l261
+C {devices/lab_pin.sym} 980 4290 0 1 {name=l253
 lab=DPN}
-C {devices/lab_pin.sym} 940 4340 0 0 {name=l262
+C {devices/lab_pin.sym} 940 4340 0 0 {name=l254
 lab=QPS}
 N 980 4370 980 4390 {}
-C {devices/lab_pin.sym} 980 4390 0 1 {name=l263
+C {devices/lab_pin.sym} 980 4390 0 1 {name=l255
 lab=VSS}
 N 980 4340 1100 4340 {}
-C {devices/lab_pin.sym} 1100 4340 0 1 {name=l264
+C {devices/lab_pin.sym} 1100 4340 0 1 {name=l256
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 4340 0 0 {name=MV4N
 W=3
@@ -1252,15 +1216,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 4310 1420 4290 {}
-C {devices/lab_pin.sym} 1420 4290 0 1 {name=l265
+C {devices/lab_pin.sym} 1420 4290 0 1 {name=l257
 lab=DPP}
-C {devices/lab_pin.sym} 1380 4340 0 0 {name=l266
+C {devices/lab_pin.sym} 1380 4340 0 0 {name=l258
 lab=QPS}
 N 1420 4370 1420 4390 {}
-C {devices/lab_pin.sym} 1420 4390 0 1 {name=l267
+C {devices/lab_pin.sym} 1420 4390 0 1 {name=l259
 lab=VSS}
 N 1420 4340 1540 4340 {}
-C {devices/lab_pin.sym} 1540 4340 0 1 {name=l268
+C {devices/lab_pin.sym} 1540 4340 0 1 {name=l260
 lab=VSS}
 T {range switches, PMOS gate lines} 0 4570 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 4680 0 0 {name=MW1
@@ -1271,15 +1235,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 4710 100 4730 {}
-C {devices/lab_pin.sym} 100 4730 0 1 {name=l269
+C {devices/lab_pin.sym} 100 4730 0 1 {name=l261
 lab=BPS}
-C {devices/lab_pin.sym} 60 4680 0 0 {name=l270
+C {devices/lab_pin.sym} 60 4680 0 0 {name=l262
 lab=RHB}
 N 100 4650 100 4630 {}
-C {devices/lab_pin.sym} 100 4630 0 1 {name=l271
+C {devices/lab_pin.sym} 100 4630 0 1 {name=l263
 lab=IFOLD}
 N 100 4680 220 4680 {}
-C {devices/lab_pin.sym} 220 4680 0 1 {name=l272
+C {devices/lab_pin.sym} 220 4680 0 1 {name=l264
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4680 0 0 {name=MW2
 W=1
@@ -1289,15 +1253,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 4710 540 4730 {}
-C {devices/lab_pin.sym} 540 4730 0 1 {name=l273
+C {devices/lab_pin.sym} 540 4730 0 1 {name=l265
 lab=BPS}
-C {devices/lab_pin.sym} 500 4680 0 0 {name=l274
+C {devices/lab_pin.sym} 500 4680 0 0 {name=l266
 lab=RH}
 N 540 4650 540 4630 {}
-C {devices/lab_pin.sym} 540 4630 0 1 {name=l275
+C {devices/lab_pin.sym} 540 4630 0 1 {name=l267
 lab=VDD}
 N 540 4680 660 4680 {}
-C {devices/lab_pin.sym} 660 4680 0 1 {name=l276
+C {devices/lab_pin.sym} 660 4680 0 1 {name=l268
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 4680 0 0 {name=MW3
 W=1
@@ -1307,15 +1271,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 4710 980 4730 {}
-C {devices/lab_pin.sym} 980 4730 0 1 {name=l277
+C {devices/lab_pin.sym} 980 4730 0 1 {name=l269
 lab=QNS}
-C {devices/lab_pin.sym} 940 4680 0 0 {name=l278
+C {devices/lab_pin.sym} 940 4680 0 0 {name=l270
 lab=RHB}
 N 980 4650 980 4630 {}
-C {devices/lab_pin.sym} 980 4630 0 1 {name=l279
+C {devices/lab_pin.sym} 980 4630 0 1 {name=l271
 lab=ICN}
 N 980 4680 1100 4680 {}
-C {devices/lab_pin.sym} 1100 4680 0 1 {name=l280
+C {devices/lab_pin.sym} 1100 4680 0 1 {name=l272
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 4680 0 0 {name=MW4
 W=1
@@ -1325,15 +1289,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1420 4710 1420 4730 {}
-C {devices/lab_pin.sym} 1420 4730 0 1 {name=l281
+C {devices/lab_pin.sym} 1420 4730 0 1 {name=l273
 lab=QNS}
-C {devices/lab_pin.sym} 1380 4680 0 0 {name=l282
+C {devices/lab_pin.sym} 1380 4680 0 0 {name=l274
 lab=RH}
 N 1420 4650 1420 4630 {}
-C {devices/lab_pin.sym} 1420 4630 0 1 {name=l283
+C {devices/lab_pin.sym} 1420 4630 0 1 {name=l275
 lab=VDD}
 N 1420 4680 1540 4680 {}
-C {devices/lab_pin.sym} 1540 4680 0 1 {name=l284
+C {devices/lab_pin.sym} 1540 4680 0 1 {name=l276
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 4900 0 0 {name=MW5
 W=1
@@ -1343,15 +1307,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 4930 100 4950 {}
-C {devices/lab_pin.sym} 100 4950 0 1 {name=l285
+C {devices/lab_pin.sym} 100 4950 0 1 {name=l277
 lab=CPS}
-C {devices/lab_pin.sym} 60 4900 0 0 {name=l286
+C {devices/lab_pin.sym} 60 4900 0 0 {name=l278
 lab=RHB}
 N 100 4870 100 4850 {}
-C {devices/lab_pin.sym} 100 4850 0 1 {name=l287
+C {devices/lab_pin.sym} 100 4850 0 1 {name=l279
 lab=CP}
 N 100 4900 220 4900 {}
-C {devices/lab_pin.sym} 220 4900 0 1 {name=l288
+C {devices/lab_pin.sym} 220 4900 0 1 {name=l280
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4900 0 0 {name=MW6
 W=1
@@ -1361,15 +1325,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 4930 540 4950 {}
-C {devices/lab_pin.sym} 540 4950 0 1 {name=l289
+C {devices/lab_pin.sym} 540 4950 0 1 {name=l281
 lab=CPS}
-C {devices/lab_pin.sym} 500 4900 0 0 {name=l290
+C {devices/lab_pin.sym} 500 4900 0 0 {name=l282
 lab=RH}
 N 540 4870 540 4850 {}
-C {devices/lab_pin.sym} 540 4850 0 1 {name=l291
+C {devices/lab_pin.sym} 540 4850 0 1 {name=l283
 lab=VDD}
 N 540 4900 660 4900 {}
-C {devices/lab_pin.sym} 660 4900 0 1 {name=l292
+C {devices/lab_pin.sym} 660 4900 0 1 {name=l284
 lab=VDD}
 T {range switches, NMOS gate lines} 0 5130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 5240 0 0 {name=MW7
@@ -1380,15 +1344,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 5210 100 5190 {}
-C {devices/lab_pin.sym} 100 5190 0 1 {name=l293
+C {devices/lab_pin.sym} 100 5190 0 1 {name=l285
 lab=BNS}
-C {devices/lab_pin.sym} 60 5240 0 0 {name=l294
+C {devices/lab_pin.sym} 60 5240 0 0 {name=l286
 lab=RH}
 N 100 5270 100 5290 {}
-C {devices/lab_pin.sym} 100 5290 0 1 {name=l295
+C {devices/lab_pin.sym} 100 5290 0 1 {name=l287
 lab=BN}
 N 100 5240 220 5240 {}
-C {devices/lab_pin.sym} 220 5240 0 1 {name=l296
+C {devices/lab_pin.sym} 220 5240 0 1 {name=l288
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5240 0 0 {name=MW8
 W=1
@@ -1398,15 +1362,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 5210 540 5190 {}
-C {devices/lab_pin.sym} 540 5190 0 1 {name=l297
+C {devices/lab_pin.sym} 540 5190 0 1 {name=l289
 lab=BNS}
-C {devices/lab_pin.sym} 500 5240 0 0 {name=l298
+C {devices/lab_pin.sym} 500 5240 0 0 {name=l290
 lab=RHB}
 N 540 5270 540 5290 {}
-C {devices/lab_pin.sym} 540 5290 0 1 {name=l299
+C {devices/lab_pin.sym} 540 5290 0 1 {name=l291
 lab=VSS}
 N 540 5240 660 5240 {}
-C {devices/lab_pin.sym} 660 5240 0 1 {name=l300
+C {devices/lab_pin.sym} 660 5240 0 1 {name=l292
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 5240 0 0 {name=MW9
 W=1
@@ -1416,15 +1380,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 5210 980 5190 {}
-C {devices/lab_pin.sym} 980 5190 0 1 {name=l301
+C {devices/lab_pin.sym} 980 5190 0 1 {name=l293
 lab=CMS}
-C {devices/lab_pin.sym} 940 5240 0 0 {name=l302
+C {devices/lab_pin.sym} 940 5240 0 0 {name=l294
 lab=RH}
 N 980 5270 980 5290 {}
-C {devices/lab_pin.sym} 980 5290 0 1 {name=l303
+C {devices/lab_pin.sym} 980 5290 0 1 {name=l295
 lab=CMI}
 N 980 5240 1100 5240 {}
-C {devices/lab_pin.sym} 1100 5240 0 1 {name=l304
+C {devices/lab_pin.sym} 1100 5240 0 1 {name=l296
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 5240 0 0 {name=MW10
 W=1
@@ -1434,15 +1398,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 5210 1420 5190 {}
-C {devices/lab_pin.sym} 1420 5190 0 1 {name=l305
+C {devices/lab_pin.sym} 1420 5190 0 1 {name=l297
 lab=CMS}
-C {devices/lab_pin.sym} 1380 5240 0 0 {name=l306
+C {devices/lab_pin.sym} 1380 5240 0 0 {name=l298
 lab=RHB}
 N 1420 5270 1420 5290 {}
-C {devices/lab_pin.sym} 1420 5290 0 1 {name=l307
+C {devices/lab_pin.sym} 1420 5290 0 1 {name=l299
 lab=VSS}
 N 1420 5240 1540 5240 {}
-C {devices/lab_pin.sym} 1540 5240 0 1 {name=l308
+C {devices/lab_pin.sym} 1540 5240 0 1 {name=l300
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 5460 0 0 {name=MW11
 W=1
@@ -1452,15 +1416,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 5430 100 5410 {}
-C {devices/lab_pin.sym} 100 5410 0 1 {name=l309
+C {devices/lab_pin.sym} 100 5410 0 1 {name=l301
 lab=QPS}
-C {devices/lab_pin.sym} 60 5460 0 0 {name=l310
+C {devices/lab_pin.sym} 60 5460 0 0 {name=l302
 lab=RH}
 N 100 5490 100 5510 {}
-C {devices/lab_pin.sym} 100 5510 0 1 {name=l311
+C {devices/lab_pin.sym} 100 5510 0 1 {name=l303
 lab=QP}
 N 100 5460 220 5460 {}
-C {devices/lab_pin.sym} 220 5460 0 1 {name=l312
+C {devices/lab_pin.sym} 220 5460 0 1 {name=l304
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5460 0 0 {name=MW12
 W=1
@@ -1470,15 +1434,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 5430 540 5410 {}
-C {devices/lab_pin.sym} 540 5410 0 1 {name=l313
+C {devices/lab_pin.sym} 540 5410 0 1 {name=l305
 lab=QPS}
-C {devices/lab_pin.sym} 500 5460 0 0 {name=l314
+C {devices/lab_pin.sym} 500 5460 0 0 {name=l306
 lab=RHB}
 N 540 5490 540 5510 {}
-C {devices/lab_pin.sym} 540 5510 0 1 {name=l315
+C {devices/lab_pin.sym} 540 5510 0 1 {name=l307
 lab=VSS}
 N 540 5460 660 5460 {}
-C {devices/lab_pin.sym} 660 5460 0 1 {name=l316
+C {devices/lab_pin.sym} 660 5460 0 1 {name=l308
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 5460 0 0 {name=MW13
 W=1
@@ -1488,15 +1452,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 5430 980 5410 {}
-C {devices/lab_pin.sym} 980 5410 0 1 {name=l317
+C {devices/lab_pin.sym} 980 5410 0 1 {name=l309
 lab=CNS}
-C {devices/lab_pin.sym} 940 5460 0 0 {name=l318
+C {devices/lab_pin.sym} 940 5460 0 0 {name=l310
 lab=RH}
 N 980 5490 980 5510 {}
-C {devices/lab_pin.sym} 980 5510 0 1 {name=l319
+C {devices/lab_pin.sym} 980 5510 0 1 {name=l311
 lab=CN}
 N 980 5460 1100 5460 {}
-C {devices/lab_pin.sym} 1100 5460 0 1 {name=l320
+C {devices/lab_pin.sym} 1100 5460 0 1 {name=l312
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 5460 0 0 {name=MW14
 W=1
@@ -1506,13 +1470,13 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 5430 1420 5410 {}
-C {devices/lab_pin.sym} 1420 5410 0 1 {name=l321
+C {devices/lab_pin.sym} 1420 5410 0 1 {name=l313
 lab=CNS}
-C {devices/lab_pin.sym} 1380 5460 0 0 {name=l322
+C {devices/lab_pin.sym} 1380 5460 0 0 {name=l314
 lab=RHB}
 N 1420 5490 1420 5510 {}
-C {devices/lab_pin.sym} 1420 5510 0 1 {name=l323
+C {devices/lab_pin.sym} 1420 5510 0 1 {name=l315
 lab=VSS}
 N 1420 5460 1540 5460 {}
-C {devices/lab_pin.sym} 1540 5460 0 1 {name=l324
+C {devices/lab_pin.sym} 1540 5460 0 1 {name=l316
 lab=VSS}
