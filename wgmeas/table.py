@@ -22,13 +22,17 @@ def _number(text):
 # ------------------------------------------------------------------
 #  wrdata tables
 # ------------------------------------------------------------------
-def read_table(path, columns=()):
+def read_lines(path):
     path = os.fspath(path)
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
+            return path, handle.read().splitlines()
     except FileNotFoundError:
         raise DataError(f"{path}: file not found") from None
+
+
+def read_table(path, columns=()):
+    path, lines = read_lines(path)
 
     numbered = [(index + 1, line.split()) for index, line in enumerate(lines)]
     numbered = [(number, fields) for number, fields in numbered if fields]
@@ -103,12 +107,7 @@ class Meta(dict):
 
 
 def read_meta(path):
-    path = os.fspath(path)
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise DataError(f"{path}: file not found") from None
+    path, lines = read_lines(path)
 
     values = {}
     for index, line in enumerate(lines):
