@@ -26,6 +26,12 @@ Rn     inns  inn   1k
 XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 
+* i(vsense) flows in a loop of capacitors and the 0 V source, where the
+* trapezoidal rule rings point to point for microseconds after a 10 ns CM
+* step (gm alternating 28 and 170 uS at tt, high range). Gear's method
+* damps it; see the failure note on trapezoidal ringing.
+.option method=gear
+
 .control
 set num_threads=1
 

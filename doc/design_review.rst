@@ -9,9 +9,9 @@ The plan was read by three reviewers who had no part in it, one for
 ordinary operation, one for limits and mode changes and one for the
 budgets. They worked by hand and ran no simulation. The table below
 gives each finding with its failing case, the fix as built and the run
-or test that now covers it. Figures are from ``signoff sim
-signoff/woodgrain.toml BENCH --corner tt`` runs of 2026-12-24 on the
-schematic, unless the row names another run.
+or test that now covers it. Figures are the tt figures of the whole
+``signoff run signoff/woodgrain.toml`` of 2026-12-24 started at 23:00,
+on the schematic, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +27,9 @@ schematic, unless the row names another run.
        keeps the P pair on alone up to about 1.8 to 2.1 V.
      - serious
      - The P tails are fixed sources of 3 I_T. The handover sits near
-       VDD - Vsg_P - Vdsat. At tt the unit-1 pairs carry 5.49 uA (P) and
-       0.17 uA (N) at VDD/2, 1.44 uA and 2.23 uA at 2.2 V, and 0 and
-       6.16 uA at VDD - 0.1 V.
+       VDD - Vsg_P - Vdsat. At tt the unit-1 pairs carry 5.48 uA (P) and
+       0.18 uA (N) at VDD/2, 1.44 uA and 2.22 uA at 2.2 V, and 0 and
+       6.17 uA at VDD - 0.1 V (high range).
      - gm_cm prints the unit-1 N and P pair currents at CM 0.1 V,
        1.0 V, VDD/2, 2.2 V and VDD - 0.1 V (``tail_n_ua_0`` to
        ``tail_p_ua_4``).
@@ -43,17 +43,20 @@ schematic, unless the row names another run.
        pairs give 25.0 uS together at I_T = 1.875 uA, and one pair gives
        25.0 uS at 5.5 uA, so k = 2.93. The design uses k = 3. N-pair
        bodies are tied to their sources. The loop devices run at about
-       0.3 V overdrive. gm_flat is 9.1 % (high range) and 8.7 % (low
-       range) at tt.
-     - gm_flat, gm_flat_mismatch, gm_flat_stretch (missed at tt, 9.1 %
-       against 8 %, and listed as open).
+       0.3 V overdrive. gm_flat is 8.9 % (high
+       range) and 8.6 % (low range) at tt, and 7.5 to 21.6 % over the
+       corners.
+     - gm_flat, gm_flat_mismatch, gm_flat_stretch (the stretch row is missed at tt, 8.9 % against 8 %; gm_flat and
+       gm_flat_mismatch are missed at some corners and samples and
+       listed as open), and gm_flat_tt, the gm_flat limit at typical.
    * - 3
      - CMO as a mirror-load output would be a second dominant pole, and
        three poles at 2.5 times crossover cost 65 degrees.
      - serious
      - The DDA ends in a diode (XMO) that mirrors into the CMFB share of
-       the sinks. Phase margin at tt is 87.2 degrees (high range) and
-       89.8 degrees (low range), worst of the three CMs.
+       the sinks. Phase margin at tt is 79.4 degrees (high range) and
+       85.9 degrees (low range), worst of the three CMs, and at least
+       75.9 degrees at every corner.
      - cmfb_pm at CM 0.3 V, VDD/2 and VDD - 0.3 V, both ranges, every
        corner.
    * - 4
@@ -61,7 +64,7 @@ schematic, unless the row names another run.
        gm would be 17 % high at typical.
      - moderate
      - wg_bias gives I_T = (3/16) IREF (13 + code)/29, 1.875 uA at code
-       16. function_tt is 1.3 % (high) and 1.8 % (low) at tt.
+       16. function_tt is 1.7 % (high) and 3.1 % (low) at tt.
      - function_tt, function.
    * - 5
      - Without copies of the pair currents the fold-branch current I_C
@@ -71,7 +74,7 @@ schematic, unless the row names another run.
        the fold stage, where each unit adds 3/2 of them to its sources
        and sinks, switched with range. I_C in the unit-1 cascode is
        4.5 to 4.8 uA over CM 0.2 V to VDD - 0.2 V at tt, and the lowest
-       gain is 65.1 dB.
+       gain is 65.4 dB (high range) and 66.7 dB (low range).
      - dc_gain, which prints the unit-1 cascode current (``fold_ua``)
        at every CM of the gain sweep, and cmfb_pm at three CMs.
    * - 6
@@ -95,8 +98,9 @@ schematic, unless the row names another run.
        tt on a copy with XMSU deleted gave 4.71 us against 4.69 us for
        startup_ocm in the low range, 1.97 us in both cases in the high
        range, and gm within 0.01 % at VDD/2 in both. The switch moves no
-       figure, so the planted circuit fault is the I_N clamp left out,
-       caught by gm_flat.
+       figure, so the planted circuit fault is the I_N clamp left out. It is
+       caught by gm_flat_tt: the gm_cm bench at tt on a copy with the
+       clamp deleted gave 40.8 % (low range) and 41.7 % (high range).
      - startup_ocm and startup_gm with input CM at each rail; the fault
        ``clamp_left_out``.
 
@@ -127,7 +131,7 @@ the shortest bench that shows it.
        and compare the circuit with itself.
      - Fixed: after each power-up gm is also measured at VDD - 0.3 V
        against an operating point (0.54 % at tt), and the output CM there
-       against the operating point (0.17 mV).
+       against the operating point (0.05 mV).
      - startup_gm_top (2 %) and startup_ocm_top (10 mV), project rows.
    * - 3
      - The trim procedure is told the corner, which a user trimming a
@@ -140,5 +144,6 @@ the shortest bench that shows it.
      - The gm control is tested for stability only where it is idle.
      - Fixed: the gmstep bench finds the CM where the unit-1 N and P
        pair currents are equal (2.17 V at tt) and steps the input CM
-       into it from 0.1 V below. gm settles within 2 % in 0.17 us at tt.
+       into it from 0.1 V below. gm settles within 2 % in 0.16 us at tt (gmstep run at tt after the
+       deck moved to Gear's method, 2026-12-24).
      - gm_loop_handover (project row, 1 us).

@@ -41,7 +41,37 @@ The top-level subcircuit `woodgrain` has these ports, in this order. `woodgrain_
 
 Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice and xschem). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`. All figures come from the schematic netlists; nothing is drawn or extracted yet, and the Verilog-A model is not built.
 
-RESULTS_TABLE
+Run S is the whole `signoff run signoff/woodgrain.toml` of 2026-12-24 started at 23:00; run G is `signoff sim signoff/woodgrain.toml gmstep --corner C`, run once at each of the five corners after it, when the gmstep deck had moved to Gear's method (run S read trapezoidal ringing there as 10 us; see doc/failures). The figures are tt, low range / high range; the status looks at every corner. Every row is from the schematic netlists.
+
+| Row | Limit | tt, 25 uS / 100 uS | Status | Run |
+|---|---|---|---|---|
+| gm_flat | at most 15 % | 8.6 / 8.9 % | pending: 14.7 to 21.6 % at ss_cold, ss_hot, ff_cold | S |
+| gm_flat_mismatch | at most 15 % | worst sample 51.6 / 23.4 % | pending: 12 of 40 samples over | S |
+| gm_flat_stretch | at most 8 % (stretch) | 8.6 / 8.9 % | missed (stretch rows are printed, not gated) | S |
+| gm_flat_tt (project) | at most 15 % at tt | 8.6 / 8.9 % | met | S |
+| trim_error | at most 2.5 % | 0.87 / 0.26 % | met at every corner (worst 1.37 %) | S |
+| trim_flat (project) | at most 15 % | 10.2 / 10.4 % | pending: 16.4 to 23.2 % at ss_cold, ss_hot, ff_cold | S |
+| thd | at most 1 % | 0.32 / 0.32 % | met at every corner (worst 0.68 %) | S |
+| dc_gain | at least 50 dB | 66.7 / 65.4 dB | met at every corner (worst 64.2 dB) | S |
+| cmfb_pm | at least 55 deg | 85.9 / 79.4 deg | met at every corner (worst 75.9 deg) | S |
+| startup_ocm | at most 5 us | 1.27 / 1.46 us | met at every corner (worst 4.79 us) | S |
+| startup_gm | at most 2 % | 0.009 / 0.0004 % | met at every corner (worst 0.023 %) | S |
+| startup_gm_top (project) | at most 2 % | 0.54 / 0.54 % | met at every corner (worst 1.05 %) | S |
+| startup_ocm_top (project) | at most 10 mV | 0.01 / 0.05 mV | met at every corner (worst 0.17 mV) | S |
+| startup_late_iref (project) | at most 2 % | 0.54 / 0.54 % | met at every corner (worst 1.05 %) | S |
+| gm_loop_settle | at most 1 us | 0.41 / 0.41 us | met at every corner (worst 0.47 us) | G |
+| gm_loop_handover (project) | at most 1 us | 0.10 / 0.16 us | met at every corner (worst 0.17 us) | G |
+| power | at most 1.2 mW, high range | - / 0.47 mW | met | S |
+| function_tt | at most 10 % | 3.1 / 1.7 % | met | S |
+| function | at most 30 % | 3.1 / 1.7 % | pending: 19.1 to 36.8 % at ss_cold and ff_cold | S |
+| function_ocm (project) | at most 30 mV | 13.9 / 12.4 mV | pending: 39.6 to 74.9 mV at ff_cold and ff_hot | S |
+| model_agreement | at most 3 % | not measured | pending: the Verilog-A model is not built | - |
+
+The power is 0.47 mW at tt in the high range, within the 0.75 mW budget of "Woodgrain-span architecture", section 4 (Budgets). gm against input CM at tt from run S, drawn by `tools/plot_gm_cm.py` from that run's gm_cm folder:
+
+![gm against input CM at tt](doc/plots/gm_cm_tt.png)
+
+The open items, with what was measured and why, are in `signoff/pending`, which CI prints first.
 
 ## 4 Use
 
@@ -54,7 +84,7 @@ Two commands do everything, each with its own set-up (pip packages, the xschem s
 
 `make char` repeats the unit-pair run that sets the tail ratio k. `.ci/run` installs what CI needs and calls `make test`.
 
-WALL_TIME
+A whole `signoff run` on 8 cores took 45 min 56 s of wall time (run S, from its log: real 45m56s, user 338 min), of which the planted faults took 327 s.
 
 ## 5 Files
 
