@@ -23,6 +23,7 @@ XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)

@@ -38,10 +38,10 @@ on the schematic, unless the row names another run.
        high at the rails, because the pairs work in moderate inversion.
      - serious
      - k was set from the simulated gm of one unit pair against its tail
-       current (``make char``, benches/char/unit_pair_gm.sp, tt). With
-       P devices W = 7 um and N devices W = 2.6 um, L = 2 um, the two
-       pairs give 25.0 uS together at I_T = 1.875 uA, and one pair gives
-       25.0 uS at 5.5 uA, so k = 2.93. The design uses k = 3. N-pair
+       current (``make char``, benches/char/unit_pair_gm.sp, tt, run again
+       on 2026-12-25). With
+       P devices W = 7 um and N devices W = 2.6 um, L = 2 um, the two pairs give 25.0 uS together at I_T = 1.875 uA (12.4 uS P,
+       12.6 uS N), and one P pair gives 25.0 uS at 5.5 uA, so k = 2.93. The design uses k = 3. N-pair
        bodies are tied to their sources. The loop devices run at about
        0.3 V overdrive. gm_flat is 8.9 % (high
        range) and 8.6 % (low range) at tt, and 7.5 to 21.6 % over the
@@ -94,13 +94,15 @@ on the schematic, unless the row names another run.
      - The switch (XMSU) is driven by a power-on pulse that releases at
        about |Vtp| + Vtn. Every current of the loop and the fold stage
        comes from IREF through mirrors, so the built circuit has no
-       zero-current state for the switch to guard. The startup bench run at
-       tt on a copy with XMSU deleted gave 4.71 us against 4.69 us for
-       startup_ocm in the low range, 1.97 us in both cases in the high
-       range, and gm within 0.01 % at VDD/2 in both. The switch moves no
+       zero-current state for the switch to guard. ``signoff sim signoff/woodgrain.toml startup --corner tt`` on a copy
+       with XMSU deleted (2026-12-25) gave startup_ocm 1.27 us (low
+       range) and 1.46 us (high range), worst of both input CMs, against
+       1.27 us and 1.46 us of the whole run, and startup_gm at most
+       0.009 % in both. The switch moves no
        figure, so the planted circuit fault is the I_N clamp left out. It is
-       caught by gm_flat_tt: the gm_cm bench at tt on a copy with the
-       clamp deleted gave 40.8 % (low range) and 41.7 % (high range).
+       caught by gm_flat_tt: ``signoff sim signoff/woodgrain.toml gm_cm --corner tt`` on a copy
+       with the clamp deleted (2026-12-24) gave 40.8 % (low range) and
+       41.7 % (high range).
      - startup_ocm and startup_gm with input CM at each rail; the fault
        ``clamp_left_out``.
 

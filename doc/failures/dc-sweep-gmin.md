@@ -1,6 +1,6 @@
 # DC sweeps fell back to gmin stepping at every point
 
-With the load instance of the next cell on the outputs, a DC sweep of the input CM at 20 mV steps, or any sweep run after an `op` in the same deck, needed gmin stepping at every point. A gm_cm run took seven minutes and a trim search 12 minutes a range.
+With the load instance of the next cell on the outputs, a DC sweep of the input CM at 20 mV steps, or any sweep run after an `op` in the same deck, needed gmin stepping at every point. A gm_cm run took seven minutes and a trim search 12 minutes a range (runs at tt during the build, before the commit of 2026-12-24 that holds the fix; their outputs were not kept).
 
 Cause: not found. The same sweep converges directly without the load instance, and at 50 mV steps with no `op` before it (6 of 126 points need gmin stepping).
 
