@@ -32,34 +32,52 @@ ifneq ($(filter-out wg_%,$(CELLS)),)
 $(error cells/ holds sources not named wg_*: $(filter-out wg_%,$(CELLS)))
 endif
 
-.PHONY: all setup schematics netlists test char clean
+.PHONY: all setup schematics netlists test char clean mismatch plots
 .SECONDARY: $(SCHEMATICS) $(SYMBOLS)
 
 # ------------------------------------------------------------------
 #  characterisation at the typical corner
 # ------------------------------------------------------------------
-all: netlists
-	@mkdir -p build/characterise
+# Each bench runs at CORNER without mismatch samples and prints its figures
+# and rows as it ends. A missed row is listed and make goes on; only a bench
+# that did not run (no figure, a simulation error) makes it fail, because
+# signoff sim exits with 1 in both cases and only its table tells them apart.
+CHARACTERISE ?= build/characterise
+
+all: netlists layout
+	@mkdir -p $(CHARACTERISE)
+	@rm -f $(CHARACTERISE)/status.txt
 	@failed=(); \
 	for bench in $(BENCHES); do \
+	  out=$(CHARACTERISE)/$$bench; \
 	  echo "=== $$bench"; \
-	  if ! $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) -j $(CORES) --out build/signoff/$(NAME).sim.$$bench \
-	       2>&1 | tee build/characterise/$$bench.txt; then \
-	    failed+=($$bench); \
-	  fi; \
+	  if $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 -j $(CORES) --out $$out \
+	       2>&1 | tee $(CHARACTERISE)/$$bench.txt; then status=0; else status=$$?; fi; \
+	  if [ -f $$out/spec/table.md ]; then echo; cat $$out/spec/table.md; echo; fi; \
+	  $(PYTHON) tools/sim_status.py $$bench $$out $$status --config $(CONFIG) \
+	    | tee -a $(CHARACTERISE)/status.txt || failed+=($$bench); \
 	done; \
 	{ \
 	  echo "# Results at corner $(CORNER)"; \
 	  for bench in $(BENCHES); do \
-	    table=build/signoff/$(NAME).sim.$$bench/spec/table.md; \
+	    table=$(CHARACTERISE)/$$bench/spec/table.md; \
 	    echo; echo "## $$bench"; echo; \
 	    if [ -f $$table ]; then cat $$table; else echo "No table was written."; fi; \
 	  done; \
-	} | tee build/characterise/results.md; \
-	for bench in $(BENCHES); do \
-	  [ -f build/signoff/$(NAME).sim.$$bench/spec/table.md ] || [[ " $${failed[*]} " == *" $$bench "* ]] || failed+=($$bench); \
-	done; \
-	if (( $${#failed[@]} )); then echo "Benches that failed: $${failed[*]}"; exit 1; fi
+	} > $(CHARACTERISE)/results.md; \
+	echo; echo "Results table: $(CHARACTERISE)/results.md"; \
+	if grep -q '^  missed' $(CHARACTERISE)/status.txt; then \
+	  echo "Rows missed at $(CORNER) (the open items are in signoff/pending):"; \
+	  grep '^  missed' $(CHARACTERISE)/status.txt | sed 's/^  missed  /  /'; \
+	fi; \
+	if (( $${#failed[@]} )); then echo "Benches that did not run: $${failed[*]}"; exit 1; fi
+
+# gm over CM in the fixed-seed mismatch samples at CORNER
+mismatch: netlists layout
+	@mkdir -p $(CHARACTERISE)
+	@out=$(CHARACTERISE)/mismatch; \
+	if $(SIGNOFF) sim $(CONFIG) gm_cm --corner $(CORNER) -j $(CORES) --out $$out; then status=0; else status=$$?; fi; \
+	$(PYTHON) tools/sim_status.py gm_cm $$out $$status --config $(CONFIG)
 
 # ------------------------------------------------------------------
 #  tools and folders
@@ -94,16 +112,110 @@ spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | setup
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; exit 1; fi
 
 # ------------------------------------------------------------------
+#  layout
+# ------------------------------------------------------------------
+MAGIC       ?= magic
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_PNG  := doc/plots/wg_input_layout.png
+
+.PHONY: layout layout-png
+
+# Magic exits with status 0 after an error in the script, so the log is
+# searched and the GDS must be new. The script reruns every time.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/wg_input.gds
+	@echo "magic    layout/wg_input.tcl -> build/layout/wg_input.gds"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/wg_input.tcl < /dev/null > build/layout/wg_input.log 2>&1
+	@if grep -q '^Error' build/layout/wg_input.log || [ ! -s build/layout/wg_input.gds ]; then \
+	  cat build/layout/wg_input.log; echo "layout/wg_input.tcl wrote no build/layout/wg_input.gds"; exit 1; fi
+	@grep '^wg_input:' build/layout/wg_input.log
+
+layout-png: layout
+	@mkdir -p $(dir $(LAYOUT_PNG))
+	$(PYTHON) tools/render_layout.py build/layout/wg_input.gds $(LAYOUT_PNG) --width 900
+
+# ------------------------------------------------------------------
 #  tests and sign-off
 # ------------------------------------------------------------------
-test: netlists
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+# Every configuration in signoff/ is run, even after one has failed. Each
+# verdict is kept in build/test/NAME.log, where .ci/run reads it.
+CONFIGS     := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+TEST_LOGS   := build/test
 
-# gm against tail current of one unit pair, the run that sets k
+test: layout
+test: netlists
+	@rm -rf $(TEST_LOGS)
+	@mkdir -p $(TEST_LOGS)
+	$(PYTHON) -m pytest -q tests
+	@if [ -z "$(CONFIGS)" ]; then echo "No sign-off configuration in signoff/."; exit 1; fi
+	@failed=(); \
+	for config in $(CONFIGS); do \
+	  log=$(TEST_LOGS)/$$(basename $$config .toml).log; \
+	  echo "=== $$config"; \
+	  if $(SIGNOFF) run $$config -j $(CORES) 2>&1 | tee $$log; then status=0; else status=$$?; fi; \
+	  verdict=$$(grep -E '^SIGNOFF [A-Z]+' $$log | tail -n 1 || true); \
+	  case "$$status:$$verdict" in \
+	    "0:SIGNOFF PASS"*|"0:SIGNOFF OPEN"*) ;; \
+	    *) failed+=($$config) ;; \
+	  esac; \
+	done; \
+	if (( $${#failed[@]} )); then echo "Configurations not passed or open: $${failed[*]}"; exit 1; fi
+
+# gm against tail current of one unit pair, the run that sets k. The deck
+# names the kit's library file alone, which ngspice finds in NGSPICE_INPUT_DIR.
 char:
 	@mkdir -p build/char
-	cd build/char && ngspice -b ../../benches/char/unit_pair_gm.sp | grep '^itail'
+	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice || \
+	  { echo "No kit library under PDK_ROOT = $(PDK_ROOT), PDK = $(PDK)."; exit 1; }
+	cd build/char && NGSPICE_INPUT_DIR=$(PDK_ROOT)/$(PDK)/libs.tech/combined \
+	  ngspice -b ../../benches/char/unit_pair_gm.sp | grep '^itail'
+
+# ------------------------------------------------------------------
+#  datasheet plots
+# ------------------------------------------------------------------
+# RUN is the --out folder of a signoff run or sim that holds gm_cm at tt;
+# the default is the last whole run.
+RUN         ?= build/signoff/$(NAME)
+PLOTS       ?= doc/plots
+
+plots: setup
+	@mkdir -p $(PLOTS)
+	$(PYTHON) tools/plot_gm_cm.py $(RUN)/spec/gm_cm $(PLOTS)/gm_cm_tt.png
+
+# ------------------------------------------------------------------
+#  crossing corners, outside CI
+# ------------------------------------------------------------------
+# Each block's shortest bench at the crossings of supply, temperature,
+# process and passives. A bench that misses a row is recorded and the
+# next one still runs.
+CROSSINGS         ?= benches/crossings.toml
+CROSSING_BENCHES  ?= input_gm gm_cm gmstep gain cmfb func startup
+CROSSING_CORNERS  ?=
+
+.PHONY: crossings
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@failed=(); \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "=== $$bench"; \
+	  if ! $(SIGNOFF) sim $(CROSSINGS) $$bench --samples 0 -j $(CORES) --out build/crossings/$$bench \
+	       $(if $(CROSSING_CORNERS),--corner $(CROSSING_CORNERS)) 2>&1 | tee build/crossings/$$bench.txt; then \
+	    failed+=($$bench); \
+	  fi; \
+	done; \
+	{ \
+	  echo "# Crossing corners"; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    table=build/crossings/$$bench/spec/table.md; \
+	    echo; echo "## $$bench"; echo; \
+	    if [ -f $$table ]; then cat $$table; else echo "No table was written."; fi; \
+	  done; \
+	} | tee build/crossings/results.md; \
+	for bench in $(CROSSING_BENCHES); do \
+	  [ -f build/crossings/$$bench/spec/table.md ] || [[ " $${failed[*]} " == *" $$bench "* ]] || failed+=($$bench); \
+	done; \
+	if (( $${#failed[@]} )); then echo "Benches that failed or missed a row: $${failed[*]}"; exit 1; fi
 
 clean:
 	rm -rf build

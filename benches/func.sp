@@ -19,6 +19,11 @@ XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 Eocm   ocm   0     outp 0  1
 
+* Gear's method at a 50 ns maximum step. Under the trapezoidal rule at
+* 20 ns, v(outp) rang point to point by 0.4 mV peak to peak (tt, high
+* range), which ocm_err_mv read as output-CM error.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -26,7 +31,7 @@ set wr_vecnames
 save v(vid) i(vsense) v(ocm)
 
 * two periods settle, four are analysed
-tran 20n 60u 0 20n
+tran 50n 60u 0 50n
 wrdata func.dat v(vid) i(vsense) v(ocm)
 
 let vmid = vdd/2

@@ -22,20 +22,28 @@ Rn     inns  inn   1k
 XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 
+* The step grows to 100 ns between the toggles, whose edges are
+* breakpoints. i(vsense) flows in a loop of capacitors and the 0 V source,
+* where the trapezoidal rule rings point to point at such steps (+/-40 nA
+* on 250 nA at tt, high range), so Gear's method integrates.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)
-+ @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xopen.xfc.xmqn.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xopen.xfc.xmqp0.msky130_fd_pr__pfet_g5v0d10v5[id]
 let points = floor((vdd - 0.2)/0.05 + 0.5) + 2
 let tstop = 1u + (points - 1)*1u + 0.1u
-tran 10n $&tstop 0 10n
+tran 100n $&tstop 0 100n
 
 * unit-1 pair currents against CM
-let in_ua = 1e6*(@m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xopen.xin.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id])
-let ip_ua = 1e6*abs(@m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xopen.xin.xmp1b.msky130_fd_pr__pfet_g5v0d10v5[id])
+* wg_input is simulated from its extraction, where devices are renumbered,
+* so the pair currents are read as three times their copies ICN and ICP
+* in the fold stage's diodes.
+let in_ua = 3e6*abs(@m.xdut.xopen.xfc.xmqn.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ip_ua = 3e6*abs(@m.xdut.xopen.xfc.xmqp0.msky130_fd_pr__pfet_g5v0d10v5[id])
 let cmlist = vector(5)
 let cmlist[0] = 0.1
 let cmlist[1] = 1.0
@@ -52,29 +60,8 @@ foreach index 0 1 2 3 4
 end
 echo "tail currents 0 to 4 at CM 0.1 V, 1.0 V, VDD/2, 2.2 V, VDD-0.1 V"
 
-* one pair of samples a microsecond, late in each half period
-let vcm_k = vector(points)
-let ipos_k = vector(points)
-let ineg_k = vector(points)
-let k = 0
-while k < points
-  let tp = 1u*k + 0.48u
-  let tn = 1u*k + 0.98u
-  meas tran ipk find i(vsense) at=$&tp
-  meas tran ink find i(vsense) at=$&tn
-  meas tran cmk find v(cms) at=$&tp
-  let ipos_k[k] = ipk
-  let ineg_k[k] = ink
-  let vcm_k[k] = cmk
-  let k = k + 1
-end
-set tranplot = $curplot
-setplot new
-let cm = {$tranplot}.vcm_k
-let vcm = cm
-let i_pos = {$tranplot}.ipos_k
-let i_neg = {$tranplot}.ineg_k
-setscale cm
+let sample_start = 0
+.include benches/cm_samples.inc
 wrdata gm_cm.dat vcm i_pos i_neg
 echo "vdd = $&vdd" > meta.txt
 echo "rng = $&rng" >> meta.txt

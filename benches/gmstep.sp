@@ -35,13 +35,15 @@ Vsense outp  outn  0
 .control
 set num_threads=1
 
-* handover: where the unit-1 N and P pair currents are equal
+* handover: where the unit-1 N and P pair currents are equal. They are
+* read through their copies ICN and ICP in the fold stage's diodes,
+* because wg_input is simulated from its extraction.
 let tramp = 1u + (vdd - 1.4)/50k
 alterparam search = 1
 reset
-save i(vsense) v(cms) @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vsense) v(cms) @m.xdut.xopen.xfc.xmqn.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xopen.xfc.xmqp0.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n $&tramp 0 10n
-let balance = @m.xdut.xopen.xin.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] - abs(@m.xdut.xopen.xin.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id])
+let balance = abs(@m.xdut.xopen.xfc.xmqn.msky130_fd_pr__pfet_g5v0d10v5[id]) - abs(@m.xdut.xopen.xfc.xmqp0.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran t_handover when balance=0 cross=1
 meas tran cm_handover find v(cms) at=t_handover
 alterparam search = 0

@@ -29,6 +29,12 @@ Slate  iref  0     late 0  swlate
 XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 
+* Gear's method lets the step grow to 50 ns in the flat stretches. The
+* trapezoidal rule holds it near 8 ns there at any limit, because
+* point-to-point ripple in the loop of the output capacitors keeps its
+* error estimate up.
+.option method=gear
+
 .control
 set num_threads=1
 save i(vsense) outp vcm
@@ -44,7 +50,7 @@ foreach run 0.5 0 1 2
     alterparam cmstart = $run
   end
   reset
-  tran 20n 30u 0 20n uic
+  tran 50n 30u 0 50n uic
   meas tran ocm_final avg v(outp) from=9u to=10u
   let err = abs(v(outp) - ocm_final) - 0.01*ocm_final
   meas tran t_out when err=0 cross=last from=0 to=9.9u

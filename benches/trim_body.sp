@@ -1,12 +1,15 @@
 * ------------------------------------------------------------------
 *  trim_body.sp   gm at mid-supply and over CM, one trim code
 * ------------------------------------------------------------------
-* The trim command puts the corner's header, the cells and .param code
-* in front of this text.
+* The trim command puts the corner's header, the cells, .param code and
+* .param sweep in front of this text. A run with sweep = 0 stops after
+* the mid-supply pair; the code that the search picks is run again with
+* sweep = 1 for its CM sweep.
 
 .include spice/woodgrain.spice
 .include benches/fixture.spice
 .csparam vdd={vdd}
+.csparam sweep={sweep}
 
 * The CM is held at VDD/2 for 2 us, then ramped from 0.1 V at 50 mV/us
 * while the differential input toggles +/-5 mV every 0.5 us (a DC sweep
@@ -22,13 +25,20 @@ Rn     inns  inn   1k
 XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
 
+* Gear's method, as in the gm_cm deck: at 100 ns steps the trapezoidal
+* rule rings point to point in the loop of the output capacitors.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vsense) v(cms)
 let points = floor((vdd - 0.2)/0.05 + 0.5) + 3
-let tstop = 3u + (points - 1)*1u + 1.1u
-tran 10n $&tstop 0 10n
+let tstop = 2u
+if sweep > 0
+  let tstop = 3u + (points - 1)*1u + 1.1u
+end
+tran 100n $&tstop 0 100n
 
 * mid-supply pair, late in the second microsecond
 meas tran ipmid find i(vsense) at=1.48u
@@ -36,29 +46,11 @@ meas tran inmid find i(vsense) at=1.98u
 echo "i_pos_mid = $&ipmid"
 echo "i_neg_mid = $&inmid"
 
-* one pair of samples a microsecond over the ramp
-let vcm_k = vector(points)
-let ipos_k = vector(points)
-let ineg_k = vector(points)
-let k = 0
-while k < points
-  let tp = 3u + 1u*k + 0.48u
-  let tn = 3u + 1u*k + 0.98u
-  meas tran ipk find i(vsense) at=$&tp
-  meas tran ink find i(vsense) at=$&tn
-  meas tran cmk find v(cms) at=$&tp
-  let ipos_k[k] = ipk
-  let ineg_k[k] = ink
-  let vcm_k[k] = cmk
-  let k = k + 1
+* CM sweep from 3 us
+if sweep > 0
+  let sample_start = 3u
+.include benches/cm_samples.inc
+  wrdata gm_sweep.dat vcm i_pos i_neg
 end
-set tranplot = $curplot
-setplot new
-let cm = {$tranplot}.vcm_k
-let vcm = cm
-let i_pos = {$tranplot}.ipos_k
-let i_neg = {$tranplot}.ineg_k
-setscale cm
-wrdata gm_sweep.dat vcm i_pos i_neg
 .endc
 .end

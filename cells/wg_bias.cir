@@ -184,4 +184,39 @@ XMRN1      RH      RANGEB  VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=
 XMRP1      RH      RANGEB  VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=3    L=1
 XMRN2      RHB     RH      VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1
 XMRP2      RHB     RH      VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=3    L=1
+
+* ------------------------------------------------------------------
+*  estimated wire loads, 0.1 fF per um of route
+* ------------------------------------------------------------------
+* across several groups or an array, 100 um
+CWNREF     NREF     VSS   10f   $ estimated wire load
+CWFOLDS    FOLDS    VSS   10f   $ estimated wire load
+CWNUNIT    NUNIT    VSS   10f   $ estimated wire load
+CWPCAS     PCAS     VSS   10f   $ estimated wire load
+CWSUM      SUM      VSS   10f   $ estimated wire load
+CWSW0      SW0      VSS   10f   $ estimated wire load
+CWSW1      SW1      VSS   10f   $ estimated wire load
+CWSW2      SW2      VSS   10f   $ estimated wire load
+CWSW3      SW3      VSS   10f   $ estimated wire load
+CWDAC3     DAC3     VSS   10f   $ estimated wire load
+CWSW4      SW4      VSS   10f   $ estimated wire load
+CWDAC4     DAC4     VSS   10f   $ estimated wire load
+
+* inside one group, 20 um
+CWPLINK    PLINK    VSS   2f    $ estimated wire load
+CWLINKS    LINKS    VSS   2f    $ estimated wire load
+CWLINKP    LINKP    VSS   2f    $ estimated wire load
+CWPBIAS    PBIAS    VSS   2f    $ estimated wire load
+CWPCMFB    PCMFB    VSS   2f    $ estimated wire load
+CWCMFBS    CMFBS    VSS   2f    $ estimated wire load
+CWCMFBP    CMFBP    VSS   2f    $ estimated wire load
+CWDAC0     DAC0     VSS   2f    $ estimated wire load
+CWDAC1     DAC1     VSS   2f    $ estimated wire load
+CWDAC2     DAC2     VSS   2f    $ estimated wire load
+CWTRIMB0   TRIMB0   VSS   2f    $ estimated wire load
+CWTRIMB1   TRIMB1   VSS   2f    $ estimated wire load
+CWTRIMB2   TRIMB2   VSS   2f    $ estimated wire load
+CWTRIMB3   TRIMB3   VSS   2f    $ estimated wire load
+CWTRIMB4   TRIMB4   VSS   2f    $ estimated wire load
+CWRANGEB   RANGEB   VSS   2f    $ estimated wire load
 .ends

@@ -22,4 +22,12 @@ XMY0   SY    SY    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
 XMX1   CMO   SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
 XMO    CMO   CMO   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ low-impedance CMO, no second slow pole
 
+* ------------------------------------------------------------------
+*  estimated wire loads, 0.1 fF per um of route
+* ------------------------------------------------------------------
+* across several groups or an array, 100 um
+CWTA   TA   VSS   10f   $ estimated wire load
+CWTB   TB   VSS   10f   $ estimated wire load
+CWSX   SX   VSS   10f   $ estimated wire load
+CWSY   SY   VSS   10f   $ estimated wire load
 .ends

@@ -99,4 +99,19 @@ XMW12  QPS   RHB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
 XMW13  CNS   RH    CN    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
 XMW14  CNS   RHB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
 
+* ------------------------------------------------------------------
+*  estimated wire loads, 0.1 fF per um of route
+* ------------------------------------------------------------------
+* across several groups or an array, 100 um
+CWBN    BN    VSS   10f   $ estimated wire load
+CWCN    CN    VSS   10f   $ estimated wire load
+CWCP    CP    VSS   10f   $ estimated wire load
+CWQP    QP    VSS   10f   $ estimated wire load
+CWBPS   BPS   VSS   10f   $ estimated wire load
+CWQNS   QNS   VSS   10f   $ estimated wire load
+CWCPS   CPS   VSS   10f   $ estimated wire load
+CWCNS   CNS   VSS   10f   $ estimated wire load
+CWBNS   BNS   VSS   10f   $ estimated wire load
+CWCMS   CMS   VSS   10f   $ estimated wire load
+CWQPS   QPS   VSS   10f   $ estimated wire load
 .ends

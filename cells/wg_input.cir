@@ -4,33 +4,33 @@
 .subckt wg_input VDD VSS INP INN ITAIL RH RHB DNP DNN DPP DPN ICN ICP
 
 * tail reference
-XMPR   ITAIL ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2    $ unit source, 0.13 V overdrive at I_T
+XMPR   ITAIL ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4   $ L = 4 um holds the P tail current within 5 % over the P-only range
 
 * unit 1 pairs
-XMN1A  DNP   INP   SN1   SN1  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2    $ 12.5 uS at I_T, matched to the P pair
-XMN1B  DNN   INN   SN1   SN1  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMP1A  DPP   INP   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2    $ 12.5 uS at I_T, matched to the N pair
-XMP1B  DPN   INN   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMN1A  DNP   INP   SN1   SN1  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4   $ four times the first cut's gate area, same W/L
+XMN1B  DNN   INN   SN1   SN1  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMP1A  DPP   INP   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4   $ gm of the N pair at 3 I_T
+XMP1B  DPN   INN   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
 
 * P-pair replica
-XMRA   RD    INP   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2    $ a copy of the pair device, narrow PMOS would not scale
-XMRB   RD    INN   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
+XMRA   RD    INP   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4   $ a copy of the pair device, interleaved with it
+XMRB   RD    INN   SP1   SP1  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
 
 * replica current to the loop
-XMRN0A RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2    $ low diode voltage keeps the replica saturated at CM 0.1 V
-XMRN0B RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
-XMRN0C RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
-XMRN1  RQ    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2    $ I_P/3 to the loop
-XMRP0  RQ    RQ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMRP1  RP    RQ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMRN0A RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=16   L=4   $ low diode voltage keeps the replica saturated at CM 0.1 V
+XMRN0B RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=16   L=4
+XMRN0C RD    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=16   L=4
+XMRN1  RQ    RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=16   L=4   $ I_P/3 to the loop
+XMRP0  RQ    RQ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMRP1  RP    RQ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
 
 * unit 1 P tail, 3 I_T for the pair and 3 I_T for the replica
-XMTP1A SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP1B SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP1C SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP1D SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP1E SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP1F SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMTP1A SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP1B SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP1C SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP1D SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP1E SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP1F SP1   ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
 
 * unit 1 N tail, three times the loop current
 XMTN1A SN1   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
@@ -38,37 +38,37 @@ XMTN1B SN1   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN1C SN1   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 
 * unit 2 pairs and tails
-XMN2A  DNP   INP   SN2   SN2  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMN2B  DNN   INN   SN2   SN2  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMP2A  DPP   INP   SP2   SP2  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
-XMP2B  DPN   INN   SP2   SP2  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
-XMTP2A SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP2B SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP2C SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMN2A  DNP   INP   SN2   SN2  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMN2B  DNN   INN   SN2   SN2  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMP2A  DPP   INP   SP2   SP2  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
+XMP2B  DPN   INN   SP2   SP2  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
+XMTP2A SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP2B SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP2C SP2   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
 XMTN2A SN2   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN2B SN2   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN2C SN2   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 
 * unit 3 pairs and tails
-XMN3A  DNP   INP   SN3   SN3  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMN3B  DNN   INN   SN3   SN3  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMP3A  DPP   INP   SP3   SP3  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
-XMP3B  DPN   INN   SP3   SP3  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
-XMTP3A SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP3B SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP3C SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMN3A  DNP   INP   SN3   SN3  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMN3B  DNN   INN   SN3   SN3  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMP3A  DPP   INP   SP3   SP3  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
+XMP3B  DPN   INN   SP3   SP3  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
+XMTP3A SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP3B SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP3C SP3   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
 XMTN3A SN3   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN3B SN3   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN3C SN3   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 
 * unit 4 pairs and tails
-XMN4A  DNP   INP   SN4   SN4  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMN4B  DNN   INN   SN4   SN4  sky130_fd_pr__nfet_g5v0d10v5 W=2.6  L=2
-XMP4A  DPP   INP   SP4   SP4  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
-XMP4B  DPN   INN   SP4   SP4  sky130_fd_pr__pfet_g5v0d10v5 W=7    L=2
-XMTP4A SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP4B SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMTP4C SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMN4A  DNP   INP   SN4   SN4  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMN4B  DNN   INN   SN4   SN4  sky130_fd_pr__nfet_g5v0d10v5 W=5.2  L=4
+XMP4A  DPP   INP   SP4   SP4  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
+XMP4B  DPN   INN   SP4   SP4  sky130_fd_pr__pfet_g5v0d10v5 W=14   L=4
+XMTP4A SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP4B SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMTP4C SP4   PTS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
 XMTN4A SN4   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN4B SN4   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
 XMTN4C SN4   NTS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
@@ -80,47 +80,50 @@ XMSN1  NTS   RH    NT    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
 XMSN2  NTS   RHB   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
 
 * translinear loop references
-XMRC   LA    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMRD   LS    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMRC   LA    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMRD   LS    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
 
 * translinear loop
-XML1A  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.8  L=8    $ strong inversion, three in parallel carry I_T against I_T/3 in ML4
-XML1B  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.8  L=8
-XML1C  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.8  L=8
-XML2A  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=0.8  L=3.6  $ same K as the NMOS loop devices
-XML2B  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=0.8  L=3.6
-XML2C  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=0.8  L=3.6
-XML4   RP    RP    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=8
-XML3   NL    RP    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=1    L=3.6
-XML5   NL    NL    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
+XML1A  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1.6  L=16  $ strong inversion, L = 16 um keeps edge effects out of the loop constant
+XML1B  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1.6  L=16
+XML1C  LA    LA    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1.6  L=16
+XML2A  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=1.6  L=7.2 $ same K as the NMOS loop devices
+XML2B  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=1.6  L=7.2
+XML2C  VSS   LA    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=1.6  L=7.2
+XML4   RP    RP    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1.36 L=16  $ W of ML4 and ML3 sets the N residual, centred over the five corners
+XML3   NL    RP    LS    LS   sky130_fd_pr__pfet_g5v0d10v5 W=1.81 L=7.2
+XML5   NL    NL    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1   $ short and small, so that NL follows the CM ramp
 
 * I_N returned to the loop node
-XMF1   FB    NL    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
-XMF2   FB    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMF3   LS    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
+XMF1   FB    NL    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1  
+XMF2   FB    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=6    L=1.5 $ small gates, so that FB follows the CM ramp and a CM step
+XMF3   LS    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=6    L=1.5
 
 * I_N clamp at I_T
-XMRK   NK    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMK0   NK    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
-XMK1   CQ    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMK2   CQ    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
-XMK3   CQ    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ takes only the part of I_N/3 above I_T
+XMRK   NK    ITAIL VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=16   L=4
+XMK0   NK    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=4
+XMK1   CQ    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=6    L=1.5 $ two copies, so CQ slews at twice the excess current
+XMK1B  CQ    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=6    L=1.5
+XMK2   CQ    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=4
+XMK2B  CQ    NK    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=4
+XMK3   CQ    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1   $ with XMK3B takes twice the part of I_N/3 above I_T
+XMK3B  CQ    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1
 
 * N tail master and fold copies
-XMK4   NT    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2
-XMK5   NT    NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
-XMK6   NT    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ removes the excess, so NT carries min(I_N/3, I_T)
+XMK4   NT    FB    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=6    L=1.5
+XMK5   NT    NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2   $ small gates, NT drives twelve tails in the high range
+XMK6   NT    CQ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=1   $ removes the excess, so NT carries min(I_N/3, I_T)
 XMCN   ICN   NT    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2
-XMCP   ICP   RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=8    L=2
+XMCP   ICP   RD    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=16   L=4
 
 * power-on detector
 XMD1   PX    PX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=1
-XMD2A  PX    VDD   PD1   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20   $ four in series make a weak pull-down
+XMD2A  PX    VDD   PD1   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
 XMD2B  PD1   VDD   PD2   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
 XMD2C  PD2   VDD   PD3   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
 XMD2D  PD3   VDD   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
-XMD3   PY    PX    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1    $ conducts once VDD exceeds |Vtp| + Vtn
-XMD4A  PY    VSS   PU1   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20   $ four in series make a weak pull-up
+XMD3   PY    PX    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1
+XMD4A  PY    VSS   PU1   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XMD4B  PU1   VSS   PU2   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XMD4C  PU2   VSS   PU3   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XMD4D  PU3   VSS   VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
@@ -130,6 +133,6 @@ XMI3   POR   PZ    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
 XMI4   POR   PZ    VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5
 
 * power-up switch
-XMSU   LS    POR   NL    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1    $ opens the I_N mirror while POR is high
+XMSU   LS    POR   NL    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1    L=1
 
 .ends

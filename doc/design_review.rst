@@ -9,9 +9,10 @@ The plan was read by three reviewers who had no part in it, one for
 ordinary operation, one for limits and mode changes and one for the
 budgets. They worked by hand and ran no simulation. The table below
 gives each finding with its failing case, the fix as built and the run
-or test that now covers it. Figures are the tt figures of the whole
-``signoff run signoff/woodgrain.toml`` of 2026-12-24 started at 23:00,
-on the schematic, unless the row names another run.
+or test that now covers it. Figures are the tt figures of run W2, the
+whole sign-off of 2026-12-25 started at 07:15 (wg_input extracted, the
+other cells schematic with estimated wire loads), unless the row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,36 +28,34 @@ on the schematic, unless the row names another run.
        keeps the P pair on alone up to about 1.8 to 2.1 V.
      - serious
      - The P tails are fixed sources of 3 I_T. The handover sits near
-       VDD - Vsg_P - Vdsat. At tt the unit-1 pairs carry 5.48 uA (P) and
-       0.18 uA (N) at VDD/2, 1.44 uA and 2.22 uA at 2.2 V, and 0 and
-       6.17 uA at VDD - 0.1 V (high range).
-     - gm_cm prints the unit-1 N and P pair currents at CM 0.1 V,
-       1.0 V, VDD/2, 2.2 V and VDD - 0.1 V (``tail_n_ua_0`` to
-       ``tail_p_ua_4``).
+       VDD - Vsg_P - Vdsat. At tt the unit-1 P pair carries 5.59 uA at
+       VDD/2 and the N command is 0.13 uA; at 2.2 V they are 1.44 uA and
+       2.49 uA, and at VDD - 0.1 V 0 and 5.87 uA (high range).
+     - gm_cm prints the unit-1 P pair current and the N command at CM
+       0.1 V, 1.0 V, VDD/2, 2.2 V and VDD - 0.1 V (``tail_n_ua_0`` to
+       ``tail_p_ua_4``), read as three times the ICN and ICP copies,
+       because wg_input is simulated from its extraction.
    * - 2
      - A 4:1 rail ratio with the square-root law leaves gm 11 to 18 %
        high at the rails, because the pairs work in moderate inversion.
      - serious
      - k was set from the simulated gm of one unit pair against its tail
-       current (``make char``, benches/char/unit_pair_gm.sp, tt, run again
-       on 2026-12-25). With
-       P devices W = 7 um and N devices W = 2.6 um, L = 2 um, the two pairs give 25.0 uS together at I_T = 1.875 uA (12.4 uS P,
-       12.6 uS N), and one P pair gives 25.0 uS at 5.5 uA, so k = 2.93. The design uses k = 3. N-pair
-       bodies are tied to their sources. The loop devices run at about
-       0.3 V overdrive. gm_flat is 8.9 % (high
-       range) and 8.6 % (low range) at tt, and 7.5 to 21.6 % over the
-       corners.
-     - gm_flat, gm_flat_mismatch, gm_flat_stretch (the stretch row is missed at tt, 8.9 % against 8 %; gm_flat and
-       gm_flat_mismatch are missed at some corners and samples and
-       listed as open), and gm_flat_tt, the gm_flat limit at typical.
+       current (``make char``, benches/char/unit_pair_gm.sp, tt, on the
+       first cut's W = 7 um and 2.6 um, L = 2 um devices): k = 2.93, and
+       the design uses k = 3. The pairs are now twice as wide and long
+       (P W = 14 um, N W = 5.2 um, L = 4 um), the same W/L. N-pair
+       bodies are tied to their sources. gm_flat is 7.1 % (low range)
+       and 7.4 % (high range) at tt and 6.8 to 13.2 % over the corners.
+     - gm_flat at every corner, gm_flat_stretch (met at tt, 7.4 %
+       against 8 %), gm_flat_tt, and gm_flat_mismatch (open).
    * - 3
      - CMO as a mirror-load output would be a second dominant pole, and
        three poles at 2.5 times crossover cost 65 degrees.
      - serious
      - The DDA ends in a diode (XMO) that mirrors into the CMFB share of
-       the sinks. Phase margin at tt is 79.4 degrees (high range) and
-       85.9 degrees (low range), worst of the three CMs, and at least
-       75.9 degrees at every corner.
+       the sinks. Phase margin at tt is 76.9 degrees (high range) and
+       84.8 degrees (low range), worst of the three CMs, and at least
+       72.9 degrees at every corner.
      - cmfb_pm at CM 0.3 V, VDD/2 and VDD - 0.3 V, both ranges, every
        corner.
    * - 4
@@ -64,7 +63,8 @@ on the schematic, unless the row names another run.
        gm would be 17 % high at typical.
      - moderate
      - wg_bias gives I_T = (3/16) IREF (13 + code)/29, 1.875 uA at code
-       16. function_tt is 1.7 % (high) and 3.1 % (low) at tt.
+       16. function_tt is 2.7 % (high) and 3.8 % (low) at tt, and
+       function at most 23.3 % (ff_cold).
      - function_tt, function.
    * - 5
      - Without copies of the pair currents the fold-branch current I_C
@@ -74,7 +74,7 @@ on the schematic, unless the row names another run.
        the fold stage, where each unit adds 3/2 of them to its sources
        and sinks, switched with range. I_C in the unit-1 cascode is
        4.5 to 4.8 uA over CM 0.2 V to VDD - 0.2 V at tt, and the lowest
-       gain is 65.4 dB (high range) and 66.7 dB (low range).
+       gain is 66.8 dB (high range) and 68.2 dB (low range).
      - dc_gain, which prints the unit-1 cascode current (``fold_ua``)
        at every CM of the gain sweep, and cmfb_pm at three CMs.
    * - 6
@@ -82,9 +82,10 @@ on the schematic, unless the row names another run.
        corners.
      - serious
      - The trim bench searches the code by simulation at the corner's
-       own conditions, so no law is assumed. The one-measurement
-       procedure with a committed gm-to-code map is not built yet and
-       is listed as open.
+       own conditions, so no law is assumed: each code it tries is
+       measured at mid-supply alone, and the CM sweep runs at the code it
+       picks. The one-measurement procedure with a committed gm-to-code
+       map is not built yet and is listed as open.
      - trim_error and trim_flat at every corner and both ranges; the
        pytest cases of the search.
    * - 7
@@ -93,16 +94,14 @@ on the schematic, unless the row names another run.
      - moderate
      - The switch (XMSU) is driven by a power-on pulse that releases at
        about |Vtp| + Vtn. Every current of the loop and the fold stage
-       comes from IREF through mirrors, so the built circuit has no
-       zero-current state for the switch to guard. ``signoff sim signoff/woodgrain.toml startup --corner tt`` on a copy
-       with XMSU deleted (2026-12-25) gave startup_ocm 1.27 us (low
-       range) and 1.46 us (high range), worst of both input CMs, against
-       1.27 us and 1.46 us of the whole run, and startup_gm at most
-       0.009 % in both. The switch moves no
-       figure, so the planted circuit fault is the I_N clamp left out. It is
-       caught by gm_flat_tt: ``signoff sim signoff/woodgrain.toml gm_cm --corner tt`` on a copy
-       with the clamp deleted (2026-12-24) gave 40.8 % (low range) and
-       41.7 % (high range).
+       comes from IREF through mirrors, so the first cut had no
+       zero-current state for the switch to guard: a startup run at tt
+       on a copy with XMSU deleted (2026-12-25, first cut) gave the same
+       figures as with it. The planted circuit fault is therefore the
+       I_N clamp left out, in the schematic and in the layout. It is
+       caught by gm_flat_tt: a gm_cm run at tt on a patched copy of the
+       built design (2026-12-25) gave 30.4 % (low range) and 33.5 %
+       (high range).
      - startup_ocm and startup_gm with input CM at each rail; the fault
        ``clamp_left_out``.
 
@@ -125,15 +124,15 @@ the shortest bench that shows it.
        zero-current state is never left.
      - Already handled: the built loop and fold stage have no
        zero-current state. With IREF held off for 5 us after the supply
-       ramp and input CM at VDD, gm at VDD/2 is within 0.01 % and at
-       VDD - 0.3 V within 0.54 % of the references at tt.
+       ramp and input CM at VDD, gm at VDD/2 and at VDD - 0.3 V is within
+       0.56 % of the references at tt and 0.96 % at every corner.
      - startup_late_iref (project row, 2 %).
    * - 2
      - Start-up rows measure gm at VDD/2, where only the P pair works,
        and compare the circuit with itself.
      - Fixed: after each power-up gm is also measured at VDD - 0.3 V
-       against an operating point (0.54 % at tt), and the output CM there
-       against the operating point (0.05 mV).
+       against an operating point (0.56 % at tt), and the output CM there
+       against the operating point (0.38 mV).
      - startup_gm_top (2 %) and startup_ocm_top (10 mV), project rows.
    * - 3
      - The trim procedure is told the corner, which a user trimming a
@@ -145,7 +144,78 @@ the shortest bench that shows it.
    * - 4
      - The gm control is tested for stability only where it is idle.
      - Fixed: the gmstep bench finds the CM where the unit-1 N and P
-       pair currents are equal (2.17 V at tt) and steps the input CM
-       into it from 0.1 V below. gm settles within 2 % in 0.16 us at tt (gmstep run at tt after the
-       deck moved to Gear's method, 2026-12-24).
+       pair currents are equal (read through ICN and ICP) and steps the
+       input CM into it from 0.1 V below. gm settles within 2 % in
+       0.25 us (low range) and 0.36 us (high range) at tt.
      - gm_loop_handover (project row, 1 us).
+
+3  Findings on the revised plan
+===============================
+
+The revised plan was read against the specification and the first
+cut's measured figures by a reviewer who had no part in it. The table
+gives each finding with the fix as built and the run that covers it,
+from run W2 unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 8
+     - A zero N command while the P pair is whole deepens the handover
+       dip, and the clamp would then never act.
+     - serious
+     - The N residual is kept and now tracks the P current: ML1 and ML4
+       are long (L = 16 um) devices at nearly the same current density,
+       and ML3 and ML4 were centred over the five corners. The N command
+       at VDD/2 is 0.09 to 0.17 uA over the corners, against 0.17 to
+       0.63 uA in the first cut. The clamp still acts at the top of the
+       range, and its planted fault is caught (30.4 and 33.5 %).
+     - gm_flat at every corner (6.8 to 13.2 %), gm_flat_mismatch, the
+       fault ``clamp_left_out``.
+   * - 9
+     - The matching budget did not add up: with the first cut's
+       sensitivity the worst of 40 samples lands on the limit.
+     - serious
+     - The loop devices, the replica and its mirrors, the pairs and the
+       P tails have four times the first cut's gate area at the same
+       W/L. The worst sample fell from 51.6 % to 24.8 %, but 10 of 40
+       samples still exceed 15 %. The clamp comparator XMK1 is the most
+       sensitive device and must stay small for the speed of the control
+       (doc/failures, mismatch at the handover).
+     - gm_flat_mismatch, 20 samples in each range (open, three attempts
+       recorded).
+   * - 10
+     - Mirrors sized to the budget make the gm control too slow.
+     - serious
+     - Shown in the CM ramp: with every mirror at four times its area the
+       handover dipped to 22.6 uS at tt in the high range, and after
+       extraction the clamp node made gm overshoot for 1.2 us at ss_cold.
+       The devices on FB, NL, NT and CQ are small and short, and the
+       clamp comparison is doubled so that CQ charges twice as fast.
+       gmstep was run at every corner on the schematic before the layout
+       and on the extracted cell after it.
+     - gm_loop_settle (at most 0.87 us, ss_hot) and gm_loop_handover
+       (at most 0.41 us) at every corner.
+   * - 11
+     - Trim steps too coarse for the one-measurement procedure.
+     - serious
+     - Open: the procedure is not built, and the DAC keeps N0 = 13.
+     - open item ``trim_procedure``.
+   * - 12
+     - CI would not finish on a 2-core machine.
+     - serious
+     - The CM sweeps take a 100 ns step between the input toggles, and
+       THD, start-up and the function bench 50 ns, all with Gear's
+       method, because the trapezoidal rule rings in the loop of output
+       capacitors and the sense source at larger steps. The trim search
+       measures each code at mid-supply alone and sweeps only the code it
+       picks. Run W2 of both configurations took 7 min 22 s of wall time
+       on 8 cores (50 core-minutes of user time), against 46 min for the
+       first cut.
+     - the wall time of each whole run, read from its log.

@@ -72,4 +72,8 @@ def test_trim_on_ngspice(tmp_path, cases, run_post, figures_of, rng, gm_us):
     assert figures["gm_us"] == pytest.approx(gm_us, abs=1e-4)
     assert figures["err_pct"] == pytest.approx(1.0, abs=1e-4)
     assert figures["var_pct"] == pytest.approx(24.025, abs=1e-4)
-    assert len(list(folder.glob("trim_c*.sp"))) <= 8
+    searched = [path for path in folder.glob("trim_c*.sp")
+                if not path.stem.endswith("_sweep")]
+    assert 1 <= len(searched) <= 8
+    assert [path.name for path in folder.glob("trim_c*_sweep.sp")] == ["trim_c15_sweep.sp"]
+    assert [path.name for path in folder.glob("gm_sweep*.dat")] == ["gm_sweep_c15.dat"]

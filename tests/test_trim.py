@@ -62,23 +62,30 @@ def test_trim_figures(bench, run_post, figures_of, rng, base, step, code,
     assert figures["code"] == code
     assert figures["gm_us"] == pytest.approx(base + step * code, abs=1e-6)
     assert figures["err_pct"] == pytest.approx(error, abs=1e-6)
-    assert figures["var_pct"] == pytest.approx(100 * 0.04 / 0.98, abs=1e-6)
+    spread = 0.01 + 0.0005 * code
+    assert figures["var_pct"] == pytest.approx(200 * spread / (1 - spread), abs=1e-6)
 
 
-def test_trim_runs_and_files(bench, run_post):
+def test_trim_runs_and_files(bench, run_post, figures_of):
     result = run_trim(run_post, bench)
     assert result.returncode == 0, result.stderr
+    picked = int(figures_of(result.stdout)["code"])
     runs = calls(bench)
-    codes = [int(call[0]) for call in runs]
-    assert 1 <= len(codes) <= 8
-    assert len(set(codes)) == len(codes)
+    searched = [int(code) for code, sweep, *_ in runs if sweep == "0"]
+    swept = [int(code) for code, sweep, *_ in runs if sweep == "1"]
+    assert 1 <= len(searched) <= 8
+    assert len(set(searched)) == len(searched)
+    assert swept == [picked]
+    assert runs[-1][:2] == [str(picked), "1"]
     folder = bench["SIGNOFF_DIR"]
-    for code, *arguments in runs:
-        assert arguments == ["-b", f"trim_c{code}.sp"]
-        for name in (f"trim_c{code}.sp", f"trim_c{code}.log",
-                     f"gm_sweep_c{code}.dat"):
+    for code, sweep, *arguments in runs:
+        run = f"trim_c{code}_sweep" if sweep == "1" else f"trim_c{code}"
+        assert arguments == ["-b", f"{run}.sp"]
+        for name in (f"{run}.sp", f"{run}.log"):
             assert os.path.exists(os.path.join(folder, name)), name
-    assert not os.path.exists(os.path.join(folder, "gm_sweep.dat"))
+    tables = sorted(name for name in os.listdir(folder)
+                    if name.startswith("gm_sweep"))
+    assert tables == [f"gm_sweep_c{picked}.dat"]
 
 
 def test_trim_deck(bench, run_post, cases):
@@ -89,29 +96,34 @@ def test_trim_deck(bench, run_post, cases):
     assert lines[1] == f'.include "{bench["SIGNOFF_HEADER"]}"'
     assert lines[2] == f'.include "{bench["SIGNOFF_NETLIST"]}"'
     assert lines[3] == ".param code=16"
+    assert lines[4] == ".param sweep=0"
     body = (cases / "trim" / "body.sp").read_text().splitlines()
     control = body.index(".control")
-    assert lines[4:] == body[:control + 1] + ["set num_threads=1"] + body[control + 1:]
+    assert lines[5:] == body[:control + 1] + ["set num_threads=1"] + body[control + 1:]
+    sweep = open(os.path.join(bench["SIGNOFF_DIR"], "trim_c17_sweep.sp")).read()
+    assert sweep.splitlines()[3:5] == [".param code=17", ".param sweep=1"]
+    assert sweep.splitlines()[5:] == lines[5:]
 
 
 # ------------------------------------------------------------------
 #  failures
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("mode, words", [
-    ("exit",     ["exited with status 1"]),
-    ("error",    ["Error: unknown subckt"]),
-    ("fatal",    ["fatal singular matrix"]),
-    ("missing",  ["no value for i_neg_mid"]),
-    ("garbled",  ["i_pos_mid = 2.5e-07uA"]),
-    ("no_table", ["no gm_sweep.dat"]),
-    ("negative", ["not positive"]),
+@pytest.mark.parametrize("mode, run, words", [
+    ("exit",        "trim_c16",       ["exited with status 1"]),
+    ("error",       "trim_c16",       ["Error: unknown subckt"]),
+    ("fatal",       "trim_c16",       ["fatal singular matrix"]),
+    ("missing",     "trim_c16",       ["no value for i_neg_mid"]),
+    ("garbled",     "trim_c16",       ["i_pos_mid = 2.5e-07uA"]),
+    ("negative",    "trim_c16",       ["not positive"]),
+    ("no_table",    "trim_c17_sweep", ["no gm_sweep.dat"]),
+    ("stray_table", "trim_c17_sweep", ["no gm_sweep.dat"]),
 ])
-def test_trim_failed_run(bench, run_post, mode, words):
+def test_trim_failed_run(bench, run_post, mode, run, words):
     bench["FAKE_NGSPICE_MODE"] = mode
     result = run_trim(run_post, bench)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "trim_c16" in result.stderr
+    assert run in result.stderr
     for word in words:
         assert word in result.stderr, result.stderr
 

@@ -19,20 +19,30 @@ from wgmeas import gm, table  # noqa: E402
 
 
 def main():
+    if len(sys.argv) != 3:
+        print("usage: python3 tools/plot_gm_cm.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
+        return 1
     folder, output = sys.argv[1:3]
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
     for axis, rng, label in ((axes[0], 0, "low range"), (axes[1], 1, "high range")):
-        data = table.read_table(os.path.join(folder, f"tt_rng_{rng}", "gm_cm.dat"),
-                                ("vcm", "i_pos", "i_neg"))
-        values = gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], 0.01)
+        try:
+            data = table.read_table(os.path.join(folder, f"tt_rng_{rng}", "gm_cm.dat"),
+                                    ("vcm", "i_pos", "i_neg"))
+            values = gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], 0.01)
+        except table.DataError as error:
+            print(f"plot_gm_cm: {error}", file=sys.stderr)
+            return 1
         axis.plot(data["vcm"], values * 1e6)
         axis.set_title(f"{label}, tt, code 16")
         axis.set_xlabel("input CM (V)")
         axis.set_ylabel("gm (uS)")
         axis.grid(True)
-    figure.tight_layout()
+    figure.text(0.99, 0.01, f"run: {os.path.normpath(folder)}", ha="right", va="bottom", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output)
+    print(f"plot_gm_cm: {output} from {folder}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

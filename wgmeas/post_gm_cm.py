@@ -10,8 +10,12 @@ from wgmeas import gm, script, table
 DEFAULT_DV = 0.01
 
 
-def measure(folder):
-    path = os.path.join(folder, "gm_cm.dat")
+def read_sweep(folder, name, scale=1.0):
+    """gm against CM from a sweep table, with the index of the point nearest VDD/2.
+
+    scale multiplies both currents before gm is taken.
+    """
+    path = os.path.join(folder, name)
     data = table.read_table(path, ("vcm", "i_pos", "i_neg"))
     meta = table.read_meta(os.path.join(folder, "meta.txt"))
     vdd = meta.number("vdd")
@@ -19,7 +23,7 @@ def measure(folder):
 
     vcm = data["vcm"]
     try:
-        values = gm.gm_sweep(vcm, data["i_pos"], data["i_neg"], dv)
+        values = gm.gm_sweep(vcm, data["i_pos"] * scale, data["i_neg"] * scale, dv)
     except table.DataError as error:
         raise table.DataError(f"{path}: {error}") from None
 
@@ -28,7 +32,11 @@ def measure(folder):
         raise table.DataError(f"{path}: vdd/2 = {middle:g} V lies outside "
                               f"the sweep {vcm.min():g} V to {vcm.max():g} V")
     nearest = int(np.argmin(np.abs(vcm - middle)))
+    return vcm, values, nearest
 
+
+def measure(folder):
+    vcm, values, nearest = read_sweep(folder, "gm_cm.dat")
     return [
         ("var_pct",   gm.variation_pct(values)),
         ("gm_min_us", values.min() * 1e6),

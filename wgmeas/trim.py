@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-#  trim.py   trim command bench, one ngspice run per code
+#  trim.py   trim command bench, mid-supply search and one sweep
 # ------------------------------------------------------------------
 import os
 import re
@@ -79,7 +79,7 @@ class Bench:
         self.netlist = os.path.abspath(netlist)
         self.body = body
 
-    def deck(self, code):
+    def deck(self, code, sweep):
         lines = self.body.splitlines()
         controls = [index for index, line in enumerate(lines)
                     if line.strip().lower() == ".control"]
@@ -93,20 +93,21 @@ class Bench:
         # are resolved against the project root, where the command starts.
         lines = [absolute_include(line) for line in lines]
         return "\n".join([
-            f"* woodgrain trim search, code {code}",
+            f"* woodgrain trim {'sweep' if sweep else 'search'}, code {code}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             f".param code={code}",
+            f".param sweep={int(sweep)}",
             *lines,
         ]) + "\n"
 
-    def simulate(self, code):
-        run = f"trim_c{code}"
-        sweep = os.path.join(self.folder, "gm_sweep.dat")
-        if os.path.exists(sweep):
-            os.remove(sweep)
+    def simulate(self, code, sweep=False):
+        run = f"trim_c{code}_sweep" if sweep else f"trim_c{code}"
+        table_path = os.path.join(self.folder, "gm_sweep.dat")
+        if os.path.exists(table_path):
+            os.remove(table_path)
         with open(os.path.join(self.folder, f"{run}.sp"), "w") as handle:
-            handle.write(self.deck(code))
+            handle.write(self.deck(code, sweep))
 
         with open(os.path.join(self.folder, f"{run}.log"), "w") as log:
             try:
@@ -129,9 +130,10 @@ class Bench:
                                   f"(see {run}.log)")
         i_pos, i_neg = printed_values(text, run)
 
-        if not os.path.exists(sweep):
-            raise SimulationError(f"{run}: no gm_sweep.dat written")
-        os.replace(sweep, self.sweep_path(code))
+        if sweep:
+            if not os.path.exists(table_path):
+                raise SimulationError(f"{run}: no gm_sweep.dat written")
+            os.replace(table_path, self.sweep_path(code))
         return float(gm.gm_pair(i_pos, i_neg, DV))
 
     def sweep_path(self, code):
@@ -144,6 +146,17 @@ class Bench:
             raise table.DataError(f"trim_c{code}: gm at mid-supply is "
                                   f"{value * 1e6:g} uS, not positive")
         return value
+
+    def sweep(self, code):
+        value = self.simulate(code, sweep=True)
+        print(f"trim: code {code:2d}  gm {value * 1e6:.4g} uS, CM sweep",
+              file=sys.stderr)
+        path = self.sweep_path(code)
+        data = table.read_table(path, ("vcm", "i_pos", "i_neg"))
+        try:
+            return gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], DV)
+        except table.DataError as error:
+            raise table.DataError(f"{path}: {error}") from None
 
 
 # ------------------------------------------------------------------
@@ -159,14 +172,10 @@ def run():
     bench = Bench(folder, environment("SIGNOFF_HEADER"),
                   environment("SIGNOFF_NETLIST"), body)
 
+    # Codes are tried at mid-supply alone, and only the picked code is
+    # swept over CM.
     result = code_search.search(bench.measure, goal)
-
-    path = bench.sweep_path(result.code)
-    data = table.read_table(path, ("vcm", "i_pos", "i_neg"))
-    try:
-        sweep = gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], DV)
-    except table.DataError as error:
-        raise table.DataError(f"{path}: {error}") from None
+    sweep = bench.sweep(result.code)
     script.emit([
         ("code",    result.code),
         ("gm_us",   result.gm * 1e6),

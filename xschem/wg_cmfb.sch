@@ -231,3 +231,43 @@ N 540 1020 660 1020 {}
 C {devices/lab_pin.sym} 660 1020 0 1 {name=l44
 lab=VSS}
 T {low-impedance CMO, no second slow pole} 480 1090 0 0 0.25 0.25 {}
+T {------------------------------------------------------------------
+estimated wire loads, 0.1 fF per um of route
+------------------------------------------------------------------
+across several groups or an array, 100 um} 0 1190 0 0 0.4 0.4 {}
+C {devices/capa.sym} 80 1360 0 0 {name=CWTA
+value=10f
+m=1}
+N 80 1330 80 1310 {}
+C {devices/lab_pin.sym} 80 1310 0 1 {name=l45
+lab=TA}
+N 80 1390 80 1410 {}
+C {devices/lab_pin.sym} 80 1410 0 1 {name=l46
+lab=VSS}
+C {devices/capa.sym} 520 1360 0 0 {name=CWTB
+value=10f
+m=1}
+N 520 1330 520 1310 {}
+C {devices/lab_pin.sym} 520 1310 0 1 {name=l47
+lab=TB}
+N 520 1390 520 1410 {}
+C {devices/lab_pin.sym} 520 1410 0 1 {name=l48
+lab=VSS}
+C {devices/capa.sym} 960 1360 0 0 {name=CWSX
+value=10f
+m=1}
+N 960 1330 960 1310 {}
+C {devices/lab_pin.sym} 960 1310 0 1 {name=l49
+lab=SX}
+N 960 1390 960 1410 {}
+C {devices/lab_pin.sym} 960 1410 0 1 {name=l50
+lab=VSS}
+C {devices/capa.sym} 1400 1360 0 0 {name=CWSY
+value=10f
+m=1}
+N 1400 1330 1400 1310 {}
+C {devices/lab_pin.sym} 1400 1310 0 1 {name=l51
+lab=SY}
+N 1400 1390 1400 1410 {}
+C {devices/lab_pin.sym} 1400 1410 0 1 {name=l52
+lab=VSS}

@@ -1480,3 +1480,106 @@ lab=VSS}
 N 1420 5460 1540 5460 {}
 C {devices/lab_pin.sym} 1540 5460 0 1 {name=l316
 lab=VSS}
+T {------------------------------------------------------------------
+estimated wire loads, 0.1 fF per um of route
+------------------------------------------------------------------
+across several groups or an array, 100 um} 0 5630 0 0 0.4 0.4 {}
+C {devices/capa.sym} 80 5800 0 0 {name=CWBN
+value=10f
+m=1}
+N 80 5770 80 5750 {}
+C {devices/lab_pin.sym} 80 5750 0 1 {name=l317
+lab=BN}
+N 80 5830 80 5850 {}
+C {devices/lab_pin.sym} 80 5850 0 1 {name=l318
+lab=VSS}
+C {devices/capa.sym} 520 5800 0 0 {name=CWCN
+value=10f
+m=1}
+N 520 5770 520 5750 {}
+C {devices/lab_pin.sym} 520 5750 0 1 {name=l319
+lab=CN}
+N 520 5830 520 5850 {}
+C {devices/lab_pin.sym} 520 5850 0 1 {name=l320
+lab=VSS}
+C {devices/capa.sym} 960 5800 0 0 {name=CWCP
+value=10f
+m=1}
+N 960 5770 960 5750 {}
+C {devices/lab_pin.sym} 960 5750 0 1 {name=l321
+lab=CP}
+N 960 5830 960 5850 {}
+C {devices/lab_pin.sym} 960 5850 0 1 {name=l322
+lab=VSS}
+C {devices/capa.sym} 1400 5800 0 0 {name=CWQP
+value=10f
+m=1}
+N 1400 5770 1400 5750 {}
+C {devices/lab_pin.sym} 1400 5750 0 1 {name=l323
+lab=QP}
+N 1400 5830 1400 5850 {}
+C {devices/lab_pin.sym} 1400 5850 0 1 {name=l324
+lab=VSS}
+C {devices/capa.sym} 80 6020 0 0 {name=CWBPS
+value=10f
+m=1}
+N 80 5990 80 5970 {}
+C {devices/lab_pin.sym} 80 5970 0 1 {name=l325
+lab=BPS}
+N 80 6050 80 6070 {}
+C {devices/lab_pin.sym} 80 6070 0 1 {name=l326
+lab=VSS}
+C {devices/capa.sym} 520 6020 0 0 {name=CWQNS
+value=10f
+m=1}
+N 520 5990 520 5970 {}
+C {devices/lab_pin.sym} 520 5970 0 1 {name=l327
+lab=QNS}
+N 520 6050 520 6070 {}
+C {devices/lab_pin.sym} 520 6070 0 1 {name=l328
+lab=VSS}
+C {devices/capa.sym} 960 6020 0 0 {name=CWCPS
+value=10f
+m=1}
+N 960 5990 960 5970 {}
+C {devices/lab_pin.sym} 960 5970 0 1 {name=l329
+lab=CPS}
+N 960 6050 960 6070 {}
+C {devices/lab_pin.sym} 960 6070 0 1 {name=l330
+lab=VSS}
+C {devices/capa.sym} 1400 6020 0 0 {name=CWCNS
+value=10f
+m=1}
+N 1400 5990 1400 5970 {}
+C {devices/lab_pin.sym} 1400 5970 0 1 {name=l331
+lab=CNS}
+N 1400 6050 1400 6070 {}
+C {devices/lab_pin.sym} 1400 6070 0 1 {name=l332
+lab=VSS}
+C {devices/capa.sym} 80 6240 0 0 {name=CWBNS
+value=10f
+m=1}
+N 80 6210 80 6190 {}
+C {devices/lab_pin.sym} 80 6190 0 1 {name=l333
+lab=BNS}
+N 80 6270 80 6290 {}
+C {devices/lab_pin.sym} 80 6290 0 1 {name=l334
+lab=VSS}
+C {devices/capa.sym} 520 6240 0 0 {name=CWCMS
+value=10f
+m=1}
+N 520 6210 520 6190 {}
+C {devices/lab_pin.sym} 520 6190 0 1 {name=l335
+lab=CMS}
+N 520 6270 520 6290 {}
+C {devices/lab_pin.sym} 520 6290 0 1 {name=l336
+lab=VSS}
+C {devices/capa.sym} 960 6240 0 0 {name=CWQPS
+value=10f
+m=1}
+N 960 6210 960 6190 {}
+C {devices/lab_pin.sym} 960 6190 0 1 {name=l337
+lab=QPS}
+N 960 6270 960 6290 {}
+C {devices/lab_pin.sym} 960 6290 0 1 {name=l338
+lab=VSS}

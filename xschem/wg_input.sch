@@ -40,8 +40,8 @@ C {devices/iopin.sym} -360 480 0 0 {name=p13
 lab=ICP}
 T {tail reference} 0 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 0 0 0 {name=MPR
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -57,11 +57,11 @@ lab=VDD}
 N 100 0 220 0 {}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4
 lab=VDD}
-T {unit source, 0.13 V overdrive at I_T} 40 70 0 0 0.25 0.25 {}
+T {L = 4 um holds the P tail current within 5 % over the P-only range} 40 70 0 0 0.25 0.25 {}
 T {unit 1 pairs} 0 230 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 340 0 0 {name=MN1A
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -77,10 +77,10 @@ lab=SN1}
 N 100 340 220 340 {}
 C {devices/lab_pin.sym} 220 340 0 1 {name=l8
 lab=SN1}
-T {12.5 uS at I_T, matched to the P pair} 40 410 0 0 0.25 0.25 {}
+T {four times the first cut's gate area, same W/L} 40 410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 340 0 0 {name=MN1B
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -97,8 +97,8 @@ N 540 340 660 340 {}
 C {devices/lab_pin.sym} 660 340 0 1 {name=l12
 lab=SN1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 340 0 0 {name=MP1A
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -114,10 +114,10 @@ lab=SP1}
 N 980 340 1100 340 {}
 C {devices/lab_pin.sym} 1100 340 0 1 {name=l16
 lab=SP1}
-T {12.5 uS at I_T, matched to the N pair} 920 410 0 0 0.25 0.25 {}
+T {gm of the N pair at 3 I_T} 920 410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 340 0 0 {name=MP1B
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -135,8 +135,8 @@ C {devices/lab_pin.sym} 1540 340 0 1 {name=l20
 lab=SP1}
 T {P-pair replica} 0 570 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 680 0 0 {name=MRA
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -152,10 +152,10 @@ lab=SP1}
 N 100 680 220 680 {}
 C {devices/lab_pin.sym} 220 680 0 1 {name=l24
 lab=SP1}
-T {a copy of the pair device, narrow PMOS would not scale} 40 750 0 0 0.25 0.25 {}
+T {a copy of the pair device, interleaved with it} 40 750 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 680 0 0 {name=MRB
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 660 680 0 1 {name=l28
 lab=SP1}
 T {replica current to the loop} 0 910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 1020 0 0 {name=MRN0A
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 220 1020 0 1 {name=l32
 lab=VSS}
 T {low diode voltage keeps the replica saturated at CM 0.1 V} 40 1090 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1020 0 0 {name=MRN0B
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -210,8 +210,8 @@ N 540 1020 660 1020 {}
 C {devices/lab_pin.sym} 660 1020 0 1 {name=l36
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1020 0 0 {name=MRN0C
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -228,8 +228,8 @@ N 980 1020 1100 1020 {}
 C {devices/lab_pin.sym} 1100 1020 0 1 {name=l40
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1020 0 0 {name=MRN1
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -247,8 +247,8 @@ C {devices/lab_pin.sym} 1540 1020 0 1 {name=l44
 lab=VSS}
 T {I_P/3 to the loop} 1360 1090 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 1240 0 0 {name=MRP0
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -265,8 +265,8 @@ N 100 1240 220 1240 {}
 C {devices/lab_pin.sym} 220 1240 0 1 {name=l48
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1240 0 0 {name=MRP1
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -284,8 +284,8 @@ C {devices/lab_pin.sym} 660 1240 0 1 {name=l52
 lab=VDD}
 T {unit 1 P tail, 3 I_T for the pair and 3 I_T for the replica} 0 1470 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 1580 0 0 {name=MTP1A
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -302,8 +302,8 @@ N 100 1580 220 1580 {}
 C {devices/lab_pin.sym} 220 1580 0 1 {name=l56
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1580 0 0 {name=MTP1B
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -320,8 +320,8 @@ N 540 1580 660 1580 {}
 C {devices/lab_pin.sym} 660 1580 0 1 {name=l60
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 1580 0 0 {name=MTP1C
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -338,8 +338,8 @@ N 980 1580 1100 1580 {}
 C {devices/lab_pin.sym} 1100 1580 0 1 {name=l64
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1580 0 0 {name=MTP1D
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -356,8 +356,8 @@ N 1420 1580 1540 1580 {}
 C {devices/lab_pin.sym} 1540 1580 0 1 {name=l68
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 1800 0 0 {name=MTP1E
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -374,8 +374,8 @@ N 100 1800 220 1800 {}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l72
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1800 0 0 {name=MTP1F
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -448,8 +448,8 @@ C {devices/lab_pin.sym} 1100 2140 0 1 {name=l88
 lab=VSS}
 T {unit 2 pairs and tails} 0 2370 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 2480 0 0 {name=MN2A
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -466,8 +466,8 @@ N 100 2480 220 2480 {}
 C {devices/lab_pin.sym} 220 2480 0 1 {name=l92
 lab=SN2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2480 0 0 {name=MN2B
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -484,8 +484,8 @@ N 540 2480 660 2480 {}
 C {devices/lab_pin.sym} 660 2480 0 1 {name=l96
 lab=SN2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2480 0 0 {name=MP2A
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -502,8 +502,8 @@ N 980 2480 1100 2480 {}
 C {devices/lab_pin.sym} 1100 2480 0 1 {name=l100
 lab=SP2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2480 0 0 {name=MP2B
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -520,8 +520,8 @@ N 1420 2480 1540 2480 {}
 C {devices/lab_pin.sym} 1540 2480 0 1 {name=l104
 lab=SP2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 2700 0 0 {name=MTP2A
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -538,8 +538,8 @@ N 100 2700 220 2700 {}
 C {devices/lab_pin.sym} 220 2700 0 1 {name=l108
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2700 0 0 {name=MTP2B
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -556,8 +556,8 @@ N 540 2700 660 2700 {}
 C {devices/lab_pin.sym} 660 2700 0 1 {name=l112
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 2700 0 0 {name=MTP2C
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -629,8 +629,8 @@ C {devices/lab_pin.sym} 660 2920 0 1 {name=l128
 lab=VSS}
 T {unit 3 pairs and tails} 0 3150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 3260 0 0 {name=MN3A
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -647,8 +647,8 @@ N 100 3260 220 3260 {}
 C {devices/lab_pin.sym} 220 3260 0 1 {name=l132
 lab=SN3}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3260 0 0 {name=MN3B
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -665,8 +665,8 @@ N 540 3260 660 3260 {}
 C {devices/lab_pin.sym} 660 3260 0 1 {name=l136
 lab=SN3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 3260 0 0 {name=MP3A
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -683,8 +683,8 @@ N 980 3260 1100 3260 {}
 C {devices/lab_pin.sym} 1100 3260 0 1 {name=l140
 lab=SP3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 3260 0 0 {name=MP3B
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -701,8 +701,8 @@ N 1420 3260 1540 3260 {}
 C {devices/lab_pin.sym} 1540 3260 0 1 {name=l144
 lab=SP3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 3480 0 0 {name=MTP3A
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -719,8 +719,8 @@ N 100 3480 220 3480 {}
 C {devices/lab_pin.sym} 220 3480 0 1 {name=l148
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3480 0 0 {name=MTP3B
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -737,8 +737,8 @@ N 540 3480 660 3480 {}
 C {devices/lab_pin.sym} 660 3480 0 1 {name=l152
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 3480 0 0 {name=MTP3C
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -810,8 +810,8 @@ C {devices/lab_pin.sym} 660 3700 0 1 {name=l168
 lab=VSS}
 T {unit 4 pairs and tails} 0 3930 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 4040 0 0 {name=MN4A
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -828,8 +828,8 @@ N 100 4040 220 4040 {}
 C {devices/lab_pin.sym} 220 4040 0 1 {name=l172
 lab=SN4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4040 0 0 {name=MN4B
-W=2.6
-L=2
+W=5.2
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -846,8 +846,8 @@ N 540 4040 660 4040 {}
 C {devices/lab_pin.sym} 660 4040 0 1 {name=l176
 lab=SN4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 4040 0 0 {name=MP4A
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -864,8 +864,8 @@ N 980 4040 1100 4040 {}
 C {devices/lab_pin.sym} 1100 4040 0 1 {name=l180
 lab=SP4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 4040 0 0 {name=MP4B
-W=7
-L=2
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -882,8 +882,8 @@ N 1420 4040 1540 4040 {}
 C {devices/lab_pin.sym} 1540 4040 0 1 {name=l184
 lab=SP4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 4260 0 0 {name=MTP4A
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -900,8 +900,8 @@ N 100 4260 220 4260 {}
 C {devices/lab_pin.sym} 220 4260 0 1 {name=l188
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 4260 0 0 {name=MTP4B
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -918,8 +918,8 @@ N 540 4260 660 4260 {}
 C {devices/lab_pin.sym} 660 4260 0 1 {name=l192
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 4260 0 0 {name=MTP4C
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1064,8 +1064,8 @@ C {devices/lab_pin.sym} 1540 4820 0 1 {name=l224
 lab=VSS}
 T {translinear loop references} 0 5050 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 5160 0 0 {name=MRC
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1082,8 +1082,8 @@ N 100 5160 220 5160 {}
 C {devices/lab_pin.sym} 220 5160 0 1 {name=l228
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 5160 0 0 {name=MRD
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1101,8 +1101,8 @@ C {devices/lab_pin.sym} 660 5160 0 1 {name=l232
 lab=VDD}
 T {translinear loop} 0 5390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 5500 0 0 {name=ML1A
-W=0.8
-L=8
+W=1.6
+L=16
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1118,10 +1118,10 @@ lab=VSS}
 N 100 5500 220 5500 {}
 C {devices/lab_pin.sym} 220 5500 0 1 {name=l236
 lab=VSS}
-T {strong inversion, three in parallel carry I_T against I_T/3 in ML4} 40 5570 0 0 0.25 0.25 {}
+T {strong inversion, L = 16 um keeps edge effects out of the loop constant} 40 5570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5500 0 0 {name=ML1B
-W=0.8
-L=8
+W=1.6
+L=16
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1138,8 +1138,8 @@ N 540 5500 660 5500 {}
 C {devices/lab_pin.sym} 660 5500 0 1 {name=l240
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 5500 0 0 {name=ML1C
-W=0.8
-L=8
+W=1.6
+L=16
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1156,8 +1156,8 @@ N 980 5500 1100 5500 {}
 C {devices/lab_pin.sym} 1100 5500 0 1 {name=l244
 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 5500 0 0 {name=ML2A
-W=0.8
-L=3.6
+W=1.6
+L=7.2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1175,8 +1175,8 @@ C {devices/lab_pin.sym} 1540 5500 0 1 {name=l248
 lab=LS}
 T {same K as the NMOS loop devices} 1360 5570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 5720 0 0 {name=ML2B
-W=0.8
-L=3.6
+W=1.6
+L=7.2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1193,8 +1193,8 @@ N 100 5720 220 5720 {}
 C {devices/lab_pin.sym} 220 5720 0 1 {name=l252
 lab=LS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 5720 0 0 {name=ML2C
-W=0.8
-L=3.6
+W=1.6
+L=7.2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1211,8 +1211,8 @@ N 540 5720 660 5720 {}
 C {devices/lab_pin.sym} 660 5720 0 1 {name=l256
 lab=LS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 5720 0 0 {name=ML4
-W=1
-L=8
+W=1.36
+L=16
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1228,9 +1228,10 @@ lab=VSS}
 N 980 5720 1100 5720 {}
 C {devices/lab_pin.sym} 1100 5720 0 1 {name=l260
 lab=VSS}
+T {W of ML4 and ML3 sets the N residual, centred over the five corners} 920 5790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 5720 0 0 {name=ML3
-W=1
-L=3.6
+W=1.81
+L=7.2
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1248,7 +1249,7 @@ C {devices/lab_pin.sym} 1540 5720 0 1 {name=l264
 lab=LS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 5940 0 0 {name=ML5
 W=4
-L=2
+L=1
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1264,10 +1265,11 @@ lab=VSS}
 N 100 5940 220 5940 {}
 C {devices/lab_pin.sym} 220 5940 0 1 {name=l268
 lab=VSS}
+T {short and small, so that NL follows the CM ramp} 40 6010 0 0 0.25 0.25 {}
 T {I_N returned to the loop node} 0 6170 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 6280 0 0 {name=MF1
 W=4
-L=2
+L=1
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1284,8 +1286,8 @@ N 100 6280 220 6280 {}
 C {devices/lab_pin.sym} 220 6280 0 1 {name=l272
 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 6280 0 0 {name=MF2
-W=8
-L=2
+W=6
+L=1.5
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1301,9 +1303,10 @@ lab=VDD}
 N 540 6280 660 6280 {}
 C {devices/lab_pin.sym} 660 6280 0 1 {name=l276
 lab=VDD}
+T {small gates, so that FB follows the CM ramp and a CM step} 480 6350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 6280 0 0 {name=MF3
-W=8
-L=2
+W=6
+L=1.5
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1321,8 +1324,8 @@ C {devices/lab_pin.sym} 1100 6280 0 1 {name=l280
 lab=VDD}
 T {I_N clamp at I_T} 0 6510 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 6620 0 0 {name=MRK
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1339,8 +1342,8 @@ N 100 6620 220 6620 {}
 C {devices/lab_pin.sym} 220 6620 0 1 {name=l284
 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 6620 0 0 {name=MK0
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1357,8 +1360,8 @@ N 540 6620 660 6620 {}
 C {devices/lab_pin.sym} 660 6620 0 1 {name=l288
 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 6620 0 0 {name=MK1
-W=8
-L=2
+W=6
+L=1.5
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -1374,27 +1377,28 @@ lab=VDD}
 N 980 6620 1100 6620 {}
 C {devices/lab_pin.sym} 1100 6620 0 1 {name=l292
 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 6620 0 0 {name=MK2
-W=4
-L=2
+T {two copies, so CQ slews at twice the excess current} 920 6690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 6620 0 0 {name=MK1B
+W=6
+L=1.5
 nf=1
 mult=1
-model=nfet_g5v0d10v5
+model=pfet_g5v0d10v5
 spiceprefix=X}
-N 1420 6590 1420 6570 {}
-C {devices/lab_pin.sym} 1420 6570 0 1 {name=l293
+N 1420 6650 1420 6670 {}
+C {devices/lab_pin.sym} 1420 6670 0 1 {name=l293
 lab=CQ}
 C {devices/lab_pin.sym} 1380 6620 0 0 {name=l294
-lab=NK}
-N 1420 6650 1420 6670 {}
-C {devices/lab_pin.sym} 1420 6670 0 1 {name=l295
-lab=VSS}
+lab=FB}
+N 1420 6590 1420 6570 {}
+C {devices/lab_pin.sym} 1420 6570 0 1 {name=l295
+lab=VDD}
 N 1420 6620 1540 6620 {}
 C {devices/lab_pin.sym} 1540 6620 0 1 {name=l296
-lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 6840 0 0 {name=MK3
-W=4
-L=2
+lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 6840 0 0 {name=MK2
+W=8
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -1403,32 +1407,86 @@ N 100 6810 100 6790 {}
 C {devices/lab_pin.sym} 100 6790 0 1 {name=l297
 lab=CQ}
 C {devices/lab_pin.sym} 60 6840 0 0 {name=l298
-lab=CQ}
+lab=NK}
 N 100 6870 100 6890 {}
 C {devices/lab_pin.sym} 100 6890 0 1 {name=l299
 lab=VSS}
 N 100 6840 220 6840 {}
 C {devices/lab_pin.sym} 220 6840 0 1 {name=l300
 lab=VSS}
-T {takes only the part of I_N/3 above I_T} 40 6910 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 6840 0 0 {name=MK2B
+W=8
+L=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 540 6810 540 6790 {}
+C {devices/lab_pin.sym} 540 6790 0 1 {name=l301
+lab=CQ}
+C {devices/lab_pin.sym} 500 6840 0 0 {name=l302
+lab=NK}
+N 540 6870 540 6890 {}
+C {devices/lab_pin.sym} 540 6890 0 1 {name=l303
+lab=VSS}
+N 540 6840 660 6840 {}
+C {devices/lab_pin.sym} 660 6840 0 1 {name=l304
+lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 6840 0 0 {name=MK3
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 980 6810 980 6790 {}
+C {devices/lab_pin.sym} 980 6790 0 1 {name=l305
+lab=CQ}
+C {devices/lab_pin.sym} 940 6840 0 0 {name=l306
+lab=CQ}
+N 980 6870 980 6890 {}
+C {devices/lab_pin.sym} 980 6890 0 1 {name=l307
+lab=VSS}
+N 980 6840 1100 6840 {}
+C {devices/lab_pin.sym} 1100 6840 0 1 {name=l308
+lab=VSS}
+T {with XMK3B takes twice the part of I_N/3 above I_T} 920 6910 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 6840 0 0 {name=MK3B
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1420 6810 1420 6790 {}
+C {devices/lab_pin.sym} 1420 6790 0 1 {name=l309
+lab=CQ}
+C {devices/lab_pin.sym} 1380 6840 0 0 {name=l310
+lab=CQ}
+N 1420 6870 1420 6890 {}
+C {devices/lab_pin.sym} 1420 6890 0 1 {name=l311
+lab=VSS}
+N 1420 6840 1540 6840 {}
+C {devices/lab_pin.sym} 1540 6840 0 1 {name=l312
+lab=VSS}
 T {N tail master and fold copies} 0 7070 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 7180 0 0 {name=MK4
-W=8
-L=2
+W=6
+L=1.5
 nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 7210 100 7230 {}
-C {devices/lab_pin.sym} 100 7230 0 1 {name=l301
+C {devices/lab_pin.sym} 100 7230 0 1 {name=l313
 lab=NT}
-C {devices/lab_pin.sym} 60 7180 0 0 {name=l302
+C {devices/lab_pin.sym} 60 7180 0 0 {name=l314
 lab=FB}
 N 100 7150 100 7130 {}
-C {devices/lab_pin.sym} 100 7130 0 1 {name=l303
+C {devices/lab_pin.sym} 100 7130 0 1 {name=l315
 lab=VDD}
 N 100 7180 220 7180 {}
-C {devices/lab_pin.sym} 220 7180 0 1 {name=l304
+C {devices/lab_pin.sym} 220 7180 0 1 {name=l316
 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 7180 0 0 {name=MK5
 W=4
@@ -1438,33 +1496,34 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 7150 540 7130 {}
-C {devices/lab_pin.sym} 540 7130 0 1 {name=l305
+C {devices/lab_pin.sym} 540 7130 0 1 {name=l317
 lab=NT}
-C {devices/lab_pin.sym} 500 7180 0 0 {name=l306
+C {devices/lab_pin.sym} 500 7180 0 0 {name=l318
 lab=NT}
 N 540 7210 540 7230 {}
-C {devices/lab_pin.sym} 540 7230 0 1 {name=l307
+C {devices/lab_pin.sym} 540 7230 0 1 {name=l319
 lab=VSS}
 N 540 7180 660 7180 {}
-C {devices/lab_pin.sym} 660 7180 0 1 {name=l308
+C {devices/lab_pin.sym} 660 7180 0 1 {name=l320
 lab=VSS}
+T {small gates, NT drives twelve tails in the high range} 480 7250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 7180 0 0 {name=MK6
 W=4
-L=2
+L=1
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 7150 980 7130 {}
-C {devices/lab_pin.sym} 980 7130 0 1 {name=l309
+C {devices/lab_pin.sym} 980 7130 0 1 {name=l321
 lab=NT}
-C {devices/lab_pin.sym} 940 7180 0 0 {name=l310
+C {devices/lab_pin.sym} 940 7180 0 0 {name=l322
 lab=CQ}
 N 980 7210 980 7230 {}
-C {devices/lab_pin.sym} 980 7230 0 1 {name=l311
+C {devices/lab_pin.sym} 980 7230 0 1 {name=l323
 lab=VSS}
 N 980 7180 1100 7180 {}
-C {devices/lab_pin.sym} 1100 7180 0 1 {name=l312
+C {devices/lab_pin.sym} 1100 7180 0 1 {name=l324
 lab=VSS}
 T {removes the excess, so NT carries min(I_N/3, I_T)} 920 7250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 7180 0 0 {name=MCN
@@ -1475,33 +1534,33 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 7150 1420 7130 {}
-C {devices/lab_pin.sym} 1420 7130 0 1 {name=l313
+C {devices/lab_pin.sym} 1420 7130 0 1 {name=l325
 lab=ICN}
-C {devices/lab_pin.sym} 1380 7180 0 0 {name=l314
+C {devices/lab_pin.sym} 1380 7180 0 0 {name=l326
 lab=NT}
 N 1420 7210 1420 7230 {}
-C {devices/lab_pin.sym} 1420 7230 0 1 {name=l315
+C {devices/lab_pin.sym} 1420 7230 0 1 {name=l327
 lab=VSS}
 N 1420 7180 1540 7180 {}
-C {devices/lab_pin.sym} 1540 7180 0 1 {name=l316
+C {devices/lab_pin.sym} 1540 7180 0 1 {name=l328
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 7400 0 0 {name=MCP
-W=8
-L=2
+W=16
+L=4
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 7370 100 7350 {}
-C {devices/lab_pin.sym} 100 7350 0 1 {name=l317
+C {devices/lab_pin.sym} 100 7350 0 1 {name=l329
 lab=ICP}
-C {devices/lab_pin.sym} 60 7400 0 0 {name=l318
+C {devices/lab_pin.sym} 60 7400 0 0 {name=l330
 lab=RD}
 N 100 7430 100 7450 {}
-C {devices/lab_pin.sym} 100 7450 0 1 {name=l319
+C {devices/lab_pin.sym} 100 7450 0 1 {name=l331
 lab=VSS}
 N 100 7400 220 7400 {}
-C {devices/lab_pin.sym} 220 7400 0 1 {name=l320
+C {devices/lab_pin.sym} 220 7400 0 1 {name=l332
 lab=VSS}
 T {power-on detector} 0 7630 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 7740 0 0 {name=MD1
@@ -1512,15 +1571,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 7770 100 7790 {}
-C {devices/lab_pin.sym} 100 7790 0 1 {name=l321
+C {devices/lab_pin.sym} 100 7790 0 1 {name=l333
 lab=PX}
-C {devices/lab_pin.sym} 60 7740 0 0 {name=l322
+C {devices/lab_pin.sym} 60 7740 0 0 {name=l334
 lab=PX}
 N 100 7710 100 7690 {}
-C {devices/lab_pin.sym} 100 7690 0 1 {name=l323
+C {devices/lab_pin.sym} 100 7690 0 1 {name=l335
 lab=VDD}
 N 100 7740 220 7740 {}
-C {devices/lab_pin.sym} 220 7740 0 1 {name=l324
+C {devices/lab_pin.sym} 220 7740 0 1 {name=l336
 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 7740 0 0 {name=MD2A
 W=0.42
@@ -1530,17 +1589,16 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 7710 540 7690 {}
-C {devices/lab_pin.sym} 540 7690 0 1 {name=l325
+C {devices/lab_pin.sym} 540 7690 0 1 {name=l337
 lab=PX}
-C {devices/lab_pin.sym} 500 7740 0 0 {name=l326
+C {devices/lab_pin.sym} 500 7740 0 0 {name=l338
 lab=VDD}
 N 540 7770 540 7790 {}
-C {devices/lab_pin.sym} 540 7790 0 1 {name=l327
+C {devices/lab_pin.sym} 540 7790 0 1 {name=l339
 lab=PD1}
 N 540 7740 660 7740 {}
-C {devices/lab_pin.sym} 660 7740 0 1 {name=l328
+C {devices/lab_pin.sym} 660 7740 0 1 {name=l340
 lab=VSS}
-T {four in series make a weak pull-down} 480 7810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 7740 0 0 {name=MD2B
 W=0.42
 L=20
@@ -1549,15 +1607,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 980 7710 980 7690 {}
-C {devices/lab_pin.sym} 980 7690 0 1 {name=l329
+C {devices/lab_pin.sym} 980 7690 0 1 {name=l341
 lab=PD1}
-C {devices/lab_pin.sym} 940 7740 0 0 {name=l330
+C {devices/lab_pin.sym} 940 7740 0 0 {name=l342
 lab=VDD}
 N 980 7770 980 7790 {}
-C {devices/lab_pin.sym} 980 7790 0 1 {name=l331
+C {devices/lab_pin.sym} 980 7790 0 1 {name=l343
 lab=PD2}
 N 980 7740 1100 7740 {}
-C {devices/lab_pin.sym} 1100 7740 0 1 {name=l332
+C {devices/lab_pin.sym} 1100 7740 0 1 {name=l344
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 7740 0 0 {name=MD2C
 W=0.42
@@ -1567,15 +1625,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 7710 1420 7690 {}
-C {devices/lab_pin.sym} 1420 7690 0 1 {name=l333
+C {devices/lab_pin.sym} 1420 7690 0 1 {name=l345
 lab=PD2}
-C {devices/lab_pin.sym} 1380 7740 0 0 {name=l334
+C {devices/lab_pin.sym} 1380 7740 0 0 {name=l346
 lab=VDD}
 N 1420 7770 1420 7790 {}
-C {devices/lab_pin.sym} 1420 7790 0 1 {name=l335
+C {devices/lab_pin.sym} 1420 7790 0 1 {name=l347
 lab=PD3}
 N 1420 7740 1540 7740 {}
-C {devices/lab_pin.sym} 1540 7740 0 1 {name=l336
+C {devices/lab_pin.sym} 1540 7740 0 1 {name=l348
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 7960 0 0 {name=MD2D
 W=0.42
@@ -1585,15 +1643,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 7930 100 7910 {}
-C {devices/lab_pin.sym} 100 7910 0 1 {name=l337
+C {devices/lab_pin.sym} 100 7910 0 1 {name=l349
 lab=PD3}
-C {devices/lab_pin.sym} 60 7960 0 0 {name=l338
+C {devices/lab_pin.sym} 60 7960 0 0 {name=l350
 lab=VDD}
 N 100 7990 100 8010 {}
-C {devices/lab_pin.sym} 100 8010 0 1 {name=l339
+C {devices/lab_pin.sym} 100 8010 0 1 {name=l351
 lab=VSS}
 N 100 7960 220 7960 {}
-C {devices/lab_pin.sym} 220 7960 0 1 {name=l340
+C {devices/lab_pin.sym} 220 7960 0 1 {name=l352
 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 7960 0 0 {name=MD3
 W=1
@@ -1603,17 +1661,16 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 7930 540 7910 {}
-C {devices/lab_pin.sym} 540 7910 0 1 {name=l341
+C {devices/lab_pin.sym} 540 7910 0 1 {name=l353
 lab=PY}
-C {devices/lab_pin.sym} 500 7960 0 0 {name=l342
+C {devices/lab_pin.sym} 500 7960 0 0 {name=l354
 lab=PX}
 N 540 7990 540 8010 {}
-C {devices/lab_pin.sym} 540 8010 0 1 {name=l343
+C {devices/lab_pin.sym} 540 8010 0 1 {name=l355
 lab=VSS}
 N 540 7960 660 7960 {}
-C {devices/lab_pin.sym} 660 7960 0 1 {name=l344
+C {devices/lab_pin.sym} 660 7960 0 1 {name=l356
 lab=VSS}
-T {conducts once VDD exceeds |Vtp| + Vtn} 480 8030 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 7960 0 0 {name=MD4A
 W=0.42
 L=20
@@ -1622,17 +1679,16 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 7990 980 8010 {}
-C {devices/lab_pin.sym} 980 8010 0 1 {name=l345
+C {devices/lab_pin.sym} 980 8010 0 1 {name=l357
 lab=PY}
-C {devices/lab_pin.sym} 940 7960 0 0 {name=l346
+C {devices/lab_pin.sym} 940 7960 0 0 {name=l358
 lab=VSS}
 N 980 7930 980 7910 {}
-C {devices/lab_pin.sym} 980 7910 0 1 {name=l347
+C {devices/lab_pin.sym} 980 7910 0 1 {name=l359
 lab=PU1}
 N 980 7960 1100 7960 {}
-C {devices/lab_pin.sym} 1100 7960 0 1 {name=l348
+C {devices/lab_pin.sym} 1100 7960 0 1 {name=l360
 lab=VDD}
-T {four in series make a weak pull-up} 920 8030 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 7960 0 0 {name=MD4B
 W=0.42
 L=20
@@ -1641,15 +1697,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1420 7990 1420 8010 {}
-C {devices/lab_pin.sym} 1420 8010 0 1 {name=l349
+C {devices/lab_pin.sym} 1420 8010 0 1 {name=l361
 lab=PU1}
-C {devices/lab_pin.sym} 1380 7960 0 0 {name=l350
+C {devices/lab_pin.sym} 1380 7960 0 0 {name=l362
 lab=VSS}
 N 1420 7930 1420 7910 {}
-C {devices/lab_pin.sym} 1420 7910 0 1 {name=l351
+C {devices/lab_pin.sym} 1420 7910 0 1 {name=l363
 lab=PU2}
 N 1420 7960 1540 7960 {}
-C {devices/lab_pin.sym} 1540 7960 0 1 {name=l352
+C {devices/lab_pin.sym} 1540 7960 0 1 {name=l364
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 8180 0 0 {name=MD4C
 W=0.42
@@ -1659,15 +1715,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 8210 100 8230 {}
-C {devices/lab_pin.sym} 100 8230 0 1 {name=l353
+C {devices/lab_pin.sym} 100 8230 0 1 {name=l365
 lab=PU2}
-C {devices/lab_pin.sym} 60 8180 0 0 {name=l354
+C {devices/lab_pin.sym} 60 8180 0 0 {name=l366
 lab=VSS}
 N 100 8150 100 8130 {}
-C {devices/lab_pin.sym} 100 8130 0 1 {name=l355
+C {devices/lab_pin.sym} 100 8130 0 1 {name=l367
 lab=PU3}
 N 100 8180 220 8180 {}
-C {devices/lab_pin.sym} 220 8180 0 1 {name=l356
+C {devices/lab_pin.sym} 220 8180 0 1 {name=l368
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 8180 0 0 {name=MD4D
 W=0.42
@@ -1677,15 +1733,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 540 8210 540 8230 {}
-C {devices/lab_pin.sym} 540 8230 0 1 {name=l357
+C {devices/lab_pin.sym} 540 8230 0 1 {name=l369
 lab=PU3}
-C {devices/lab_pin.sym} 500 8180 0 0 {name=l358
+C {devices/lab_pin.sym} 500 8180 0 0 {name=l370
 lab=VSS}
 N 540 8150 540 8130 {}
-C {devices/lab_pin.sym} 540 8130 0 1 {name=l359
+C {devices/lab_pin.sym} 540 8130 0 1 {name=l371
 lab=VDD}
 N 540 8180 660 8180 {}
-C {devices/lab_pin.sym} 660 8180 0 1 {name=l360
+C {devices/lab_pin.sym} 660 8180 0 1 {name=l372
 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 8180 0 0 {name=MI1
 W=1
@@ -1695,15 +1751,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 8210 980 8230 {}
-C {devices/lab_pin.sym} 980 8230 0 1 {name=l361
+C {devices/lab_pin.sym} 980 8230 0 1 {name=l373
 lab=PZ}
-C {devices/lab_pin.sym} 940 8180 0 0 {name=l362
+C {devices/lab_pin.sym} 940 8180 0 0 {name=l374
 lab=PY}
 N 980 8150 980 8130 {}
-C {devices/lab_pin.sym} 980 8130 0 1 {name=l363
+C {devices/lab_pin.sym} 980 8130 0 1 {name=l375
 lab=VDD}
 N 980 8180 1100 8180 {}
-C {devices/lab_pin.sym} 1100 8180 0 1 {name=l364
+C {devices/lab_pin.sym} 1100 8180 0 1 {name=l376
 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 8180 0 0 {name=MI2
 W=1
@@ -1713,15 +1769,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 1420 8150 1420 8130 {}
-C {devices/lab_pin.sym} 1420 8130 0 1 {name=l365
+C {devices/lab_pin.sym} 1420 8130 0 1 {name=l377
 lab=PZ}
-C {devices/lab_pin.sym} 1380 8180 0 0 {name=l366
+C {devices/lab_pin.sym} 1380 8180 0 0 {name=l378
 lab=PY}
 N 1420 8210 1420 8230 {}
-C {devices/lab_pin.sym} 1420 8230 0 1 {name=l367
+C {devices/lab_pin.sym} 1420 8230 0 1 {name=l379
 lab=VSS}
 N 1420 8180 1540 8180 {}
-C {devices/lab_pin.sym} 1540 8180 0 1 {name=l368
+C {devices/lab_pin.sym} 1540 8180 0 1 {name=l380
 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 8400 0 0 {name=MI3
 W=1
@@ -1731,15 +1787,15 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 8430 100 8450 {}
-C {devices/lab_pin.sym} 100 8450 0 1 {name=l369
+C {devices/lab_pin.sym} 100 8450 0 1 {name=l381
 lab=POR}
-C {devices/lab_pin.sym} 60 8400 0 0 {name=l370
+C {devices/lab_pin.sym} 60 8400 0 0 {name=l382
 lab=PZ}
 N 100 8370 100 8350 {}
-C {devices/lab_pin.sym} 100 8350 0 1 {name=l371
+C {devices/lab_pin.sym} 100 8350 0 1 {name=l383
 lab=VDD}
 N 100 8400 220 8400 {}
-C {devices/lab_pin.sym} 220 8400 0 1 {name=l372
+C {devices/lab_pin.sym} 220 8400 0 1 {name=l384
 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 8400 0 0 {name=MI4
 W=1
@@ -1749,15 +1805,15 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 540 8370 540 8350 {}
-C {devices/lab_pin.sym} 540 8350 0 1 {name=l373
+C {devices/lab_pin.sym} 540 8350 0 1 {name=l385
 lab=POR}
-C {devices/lab_pin.sym} 500 8400 0 0 {name=l374
+C {devices/lab_pin.sym} 500 8400 0 0 {name=l386
 lab=PZ}
 N 540 8430 540 8450 {}
-C {devices/lab_pin.sym} 540 8450 0 1 {name=l375
+C {devices/lab_pin.sym} 540 8450 0 1 {name=l387
 lab=VSS}
 N 540 8400 660 8400 {}
-C {devices/lab_pin.sym} 660 8400 0 1 {name=l376
+C {devices/lab_pin.sym} 660 8400 0 1 {name=l388
 lab=VSS}
 T {power-up switch} 0 8630 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 8740 0 0 {name=MSU
@@ -1768,14 +1824,13 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
 N 100 8710 100 8690 {}
-C {devices/lab_pin.sym} 100 8690 0 1 {name=l377
+C {devices/lab_pin.sym} 100 8690 0 1 {name=l389
 lab=LS}
-C {devices/lab_pin.sym} 60 8740 0 0 {name=l378
+C {devices/lab_pin.sym} 60 8740 0 0 {name=l390
 lab=POR}
 N 100 8770 100 8790 {}
-C {devices/lab_pin.sym} 100 8790 0 1 {name=l379
+C {devices/lab_pin.sym} 100 8790 0 1 {name=l391
 lab=NL}
 N 100 8740 220 8740 {}
-C {devices/lab_pin.sym} 220 8740 0 1 {name=l380
+C {devices/lab_pin.sym} 220 8740 0 1 {name=l392
 lab=VSS}
-T {opens the I_N mirror while POR is high} 40 8810 0 0 0.25 0.25 {}

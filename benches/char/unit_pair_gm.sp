@@ -1,8 +1,8 @@
 * unit_pair_gm: gm against tail current of one N and one P unit pair
 
-* Sets the rail-to-handover current ratio k. Run with plain ngspice
-* (make char); the kit is loaded from its install path.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Sets the rail-to-handover current ratio k. Run by make char, which
+* sets NGSPICE_INPUT_DIR to the kit's combined models under PDK_ROOT.
+.lib sky130.lib.spice tt
 .param wpair=7 wnpair=2.6 lpair=2
 
 Vdd    vdd   0     3.3

@@ -13,6 +13,7 @@ RCM    outn 0    1k
 
 * tight tolerances, the sweep otherwise stops one Newton step short
 .options reltol=1e-7 abstol=1e-16
+.csparam sweep={sweep}
 
 .control
 op
@@ -23,18 +24,20 @@ op
 let i_neg_mid = i(vsense)
 print i_neg_mid
 
-* sweeps at +5 mV and -5 mV
-alter VID dc = 0.005
-dc VCM 0.1 3.2 0.05
-let i_pos = i(vsense)
-set sweep_pos = $curplot
-alter VID dc = -0.005
-dc VCM 0.1 3.2 0.05
-let vcm = v(cm)
-let i_neg = i(vsense)
-let i_pos = {$sweep_pos}.i_pos
-set wr_singlescale
-set wr_vecnames
-wrdata gm_sweep.dat vcm i_pos i_neg
+* sweeps at +5 mV and -5 mV, at the picked code only
+if sweep > 0
+  alter VID dc = 0.005
+  dc VCM 0.1 3.2 0.05
+  let i_pos = i(vsense)
+  set sweep_pos = $curplot
+  alter VID dc = -0.005
+  dc VCM 0.1 3.2 0.05
+  let vcm = v(cm)
+  let i_neg = i(vsense)
+  let i_pos = {$sweep_pos}.i_pos
+  set wr_singlescale
+  set wr_vecnames
+  wrdata gm_sweep.dat vcm i_pos i_neg
+end
 .endc
 .end

@@ -7,9 +7,10 @@ import sys
 
 deck = open(sys.argv[-1]).read()
 code = int(re.search(r"^\.param code=(\d+)$", deck, re.MULTILINE).group(1))
+sweep = int(re.search(r"^\.param sweep=([01])$", deck, re.MULTILINE).group(1))
 mode = os.environ.get("FAKE_NGSPICE_MODE", "")
 with open("fake_calls.txt", "a") as calls:
-    calls.write(f"{code} {' '.join(sys.argv[1:])}\n")
+    calls.write(f"{code} {sweep} {' '.join(sys.argv[1:])}\n")
 
 # gm in S, base and step in uS
 base, step = map(float, os.environ.get("FAKE_NGSPICE_GM", "50,3").split(","))
@@ -32,8 +33,14 @@ else:
 if mode != "missing":
     print(f"i_neg_mid = {-gm * 0.0025 + offset:.5e}")
 
-if mode != "no_table":
-    rows = [(0.1, 1.02), (1.65, 1.0), (3.2, 0.98)]
+# stray_table: the search runs leave a table and the sweep run writes none
+if mode == "stray_table" and not sweep:
+    with open("gm_sweep.dat", "w") as table:
+        table.write(" vcm i_pos i_neg\n 1.65 1e-6 -1e-6\n")
+if sweep and mode not in ("no_table", "stray_table"):
+    # the spread over CM depends on the code, so a sweep at a wrong code shows
+    spread = 0.01 + 0.0005 * code
+    rows = [(0.1, 1 + spread), (1.65, 1.0), (3.2, 1 - spread)]
     with open("gm_sweep.dat", "w") as table:
         table.write(" vcm             i_pos           i_neg          \n")
         for vcm, scale in rows:

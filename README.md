@@ -4,7 +4,7 @@ Woodgrain-span is a fully differential rail-to-rail transconductor for gm-C filt
 
 ## 1 Block diagram
 
-The four leaf cells are xschem schematics; the two levels above them are hand-written SPICE in `spice/woodgrain.spice`.
+The four leaf cells are xschem schematics, and the input stage wg_input is also drawn as a Magic layout. The two levels above them are hand-written SPICE in `spice/woodgrain.spice`.
 
 ```
         RANGE TRIM4..0      IREF
@@ -39,52 +39,75 @@ The top-level subcircuit `woodgrain` has these ports, in this order. `woodgrain_
 
 ## 3 Results
 
-Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice and xschem). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`. All figures come from the schematic netlists; nothing is drawn or extracted yet, and the Verilog-A model is not built.
+Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice, xschem and Magic). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints first.
 
-Run S is the whole `signoff run signoff/woodgrain.toml` of 2026-12-24 started at 23:00; run G is `signoff sim signoff/woodgrain.toml gmstep --corner C`, run once at each of the five corners after it, when the gmstep deck had moved to Gear's method (run S read trapezoidal ringing there as 10 us; see doc/failures). The figures are tt, low range / high range; the status looks at every corner. Every row is from the schematic netlists.
+Run W2 is `make test` of 2026-12-25 started at 07:15: the pytest suite, then `signoff run` of both configurations. It took 7 min 22 s of wall time on 8 cores (from its log: real 7m22s, user 49.7 min). The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. The models configuration signoff/woodgrain.toml passed 17 of its 21 spec items. Three of the four that failed are the open rows gm_flat_mismatch, function_ocm and model_agreement. The fourth was the pending row of trim_flat, which the run found met, and which was then taken off signoff/pending. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone.
 
-| Row | Limit | tt, 25 uS / 100 uS | Status | Run |
-|---|---|---|---|---|
-| gm_flat | at most 15 % | 8.6 / 8.9 % | pending: 14.7 to 21.6 % at ss_cold, ss_hot, ff_cold | S |
-| gm_flat_mismatch | at most 15 % | worst sample 51.6 / 23.4 % | pending: 12 of 40 samples over | S |
-| gm_flat_stretch | at most 8 % (stretch) | 8.6 / 8.9 % | missed (stretch rows are printed, not gated) | S |
-| gm_flat_tt (project) | at most 15 % at tt | 8.6 / 8.9 % | met | S |
-| trim_error | at most 2.5 % | 0.87 / 0.26 % | met at every corner (worst 1.37 %) | S |
-| trim_flat (project) | at most 15 % | 10.2 / 10.4 % | pending: 16.4 to 23.2 % at ss_cold, ss_hot, ff_cold | S |
-| thd | at most 1 % | 0.32 / 0.32 % | met at every corner (worst 0.68 %) | S |
-| dc_gain | at least 50 dB | 66.7 / 65.4 dB | met at every corner (worst 64.2 dB) | S |
-| cmfb_pm | at least 55 deg | 85.9 / 79.4 deg | met at every corner (worst 75.9 deg) | S |
-| startup_ocm | at most 5 us | 1.27 / 1.46 us | met at every corner (worst 4.79 us) | S |
-| startup_gm | at most 2 % | 0.009 / 0.0004 % | met at every corner (worst 0.023 %) | S |
-| startup_gm_top (project) | at most 2 % | 0.54 / 0.54 % | met at every corner (worst 1.05 %) | S |
-| startup_ocm_top (project) | at most 10 mV | 0.01 / 0.05 mV | met at every corner (worst 0.17 mV) | S |
-| startup_late_iref (project) | at most 2 % | 0.54 / 0.54 % | met at every corner (worst 1.05 %) | S |
-| gm_loop_settle | at most 1 us | 0.41 / 0.41 us | met at every corner (worst 0.47 us) | G |
-| gm_loop_handover (project) | at most 1 us | 0.10 / 0.16 us | met at every corner (worst 0.17 us) | G |
-| power | at most 1.2 mW, high range | - / 0.47 mW | met | S |
-| function_tt | at most 10 % | 3.1 / 1.7 % | met | S |
-| function | at most 30 % | 3.1 / 1.7 % | pending: 19.1 to 36.8 % at ss_cold and ff_cold | S |
-| function_ocm (project) | at most 30 mV | 13.9 / 12.4 mV | pending: 39.6 to 74.9 mV at ff_cold and ff_hot | S |
-| model_agreement | at most 3 % | not measured | pending: the Verilog-A model is not built | - |
+The table gives the tt figures of run W2 (low range / high range) and the worst value over the five corners.
 
-The power is 0.47 mW at tt in the high range, within the 0.75 mW budget of "Woodgrain-span architecture", section 4 (Budgets). gm against input CM at tt from run S, drawn by `tools/plot_gm_cm.py` from that run's gm_cm folder:
+| Row | Limit | tt, 25 uS / 100 uS | Worst corner | Status | Source |
+|---|---|---|---|---|---|
+| gm_flat | at most 15 % | 7.1 / 7.4 % | 13.2 % (ff_hot, low range) | met | extracted wg_input |
+| gm_flat_mismatch | at most 15 % | worst sample 24.8 / 19.0 % | - | open: 10 of 40 samples over | extracted wg_input |
+| gm_flat_stretch | at most 8 % (stretch) | 7.1 / 7.4 % | - | met at tt | extracted wg_input |
+| gm_flat_tt (project) | at most 15 % at tt | 7.1 / 7.4 % | - | met | extracted wg_input |
+| input_gm_flat | at most 15 % | 8.1 / 9.0 % | 14.4 % (ff_hot, low range) | met | extracted wg_input alone |
+| trim_error | at most 2.5 % | 0.09 / 0.76 % | 1.43 % (ff_cold, high range) | met | extracted wg_input |
+| trim_flat (project) | at most 15 % | 7.5 / 8.3 % | 14.7 % (ss_cold, high range) | met | extracted wg_input |
+| thd | at most 1 % | 0.29 / 0.29 % | 0.46 % (ff_cold, high range) | met | extracted wg_input |
+| dc_gain | at least 50 dB | 68.2 / 66.8 dB | 64.8 dB (ss_hot, high range) | met | extracted wg_input |
+| cmfb_pm | at least 55 deg | 84.8 / 76.9 deg | 72.9 deg (ff_cold, high range) | met | extracted wg_input |
+| startup_ocm | at most 5 us | 1.40 / 2.18 us | 2.52 us (ss_cold, high range) | met | extracted wg_input |
+| startup_gm | at most 2 % | 0.0001 / 0.0001 % | 0.002 % | met | extracted wg_input |
+| startup_gm_top (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % | met | extracted wg_input |
+| startup_ocm_top (project) | at most 10 mV | 0.13 / 0.38 mV | 0.63 mV | met | extracted wg_input |
+| startup_late_iref (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % | met | extracted wg_input |
+| gm_loop_settle | at most 1 us | 0.13 / 0.27 us | 0.87 us (ss_hot, low range) | met | extracted wg_input |
+| gm_loop_handover (project) | at most 1 us | 0.25 / 0.36 us | 0.41 us (ss_hot, high range) | met | extracted wg_input |
+| power | at most 1.2 mW, high range | - / 0.49 mW | - | met | extracted wg_input |
+| function_tt | at most 10 % | 3.8 / 2.7 % | - | met | extracted wg_input |
+| function | at most 30 % | 3.8 / 2.7 % | 23.3 % (ff_cold, low range) | met | extracted wg_input |
+| function_ocm (project) | at most 30 mV | 15.1 / 14.1 mV | 75.9 mV (ff_hot, high range) | open | extracted wg_input |
+| model_agreement | at most 3 % | not measured | - | open: the Verilog-A model is not built | - |
+
+The estimated wire loads of wg_fcasc, wg_cmfb, wg_bias and the top level were first added to the first cut alone. At tt gm_flat moved by less than 0.001 % (8.6505 and 8.9083 %), thd by less than 1e-6 %, and cmfb_pm fell from 86.0 to 85.3 degrees (low range) and from 79.8 to 78.4 degrees (high range), worst of three CMs; startup_ocm at ss_cold fell from 4.79 to 4.34 us (`signoff sim` runs of 2026-12-25 on the first cut's wg_input).
+
+gm_flat_stretch, the 8 % stretch row, is met at tt on the extracted input stage (7.4 % in the high range). It is printed and gates nothing. gm_cm at tt from run W2, drawn by `make plots`:
 
 ![gm against input CM at tt](doc/plots/gm_cm_tt.png)
 
-The open items, with what was measured and why, are in `signoff/pending`, which CI prints first.
+Both planted circuit faults and the layout fault were caught in run W2: the I_N clamp left out (in the schematic and the layout) by gm_flat_tt, the DAC's most significant bit with half its units by function_tt, and the gates of one unit pair crossed in the layout by LVS of the analog configuration.
+
+The views of each cell stand as follows.
+
+| Cell | Schematic | Layout | DRC | LVS | Extracted simulation | Model |
+|---|---|---|---|---|---|---|
+| wg_input | xschem, from cells/wg_input.cir | layout/wg_input.tcl, 95 x 141 um | clean (KLayout deck and Magic), run W2 | match, run W2 | every bench of both configurations | not built |
+| wg_fcasc | xschem, with estimated wire loads | not drawn | - | - | - | not built |
+| wg_cmfb | xschem, with estimated wire loads | not drawn | - | - | - | not built |
+| wg_bias | xschem, with estimated wire loads | not drawn | - | - | - | not built |
+
+The layout of wg_input, drawn by `make layout-png` from the layout of run W2:
+
+![layout of wg_input](doc/plots/wg_input_layout.png)
+
+The crossing corners of the specification's ranges were run once with `make crossings`, outside CI; doc/crossings.rst records each result. The design failures met on the way, with their causes and fixes, are in doc/failures/, and the design review table is doc/design_review.rst.
 
 ## 4 Use
 
-Two commands do everything, each with its own set-up (pip packages, the xschem start-up folder in HOME):
+Each command does its own set-up (pip packages, the xschem start-up folder in HOME):
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and runs every bench once at the typical corner, then prints the results table (build/characterise/results.md) |
-| `make test` | netlists the schematics, runs the pytest suite, then `signoff run signoff/woodgrain.toml` whole |
+| `make` | netlists the schematics, draws the layout and runs every bench once at the typical corner without mismatch samples, printing each bench's figures and rows as it ends, then writes the results table (build/characterise/results.md) and lists the missed rows; it fails only when a bench did not run |
+| `make test` | netlists the schematics, draws the layout, runs the pytest suite, then `signoff run` whole on every configuration in signoff/ (woodgrain.toml and wg_input.toml), and fails if any verdict is FAIL or ERROR |
+| `make layout` | runs layout/wg_input.tcl in Magic and writes build/layout/wg_input.gds |
+| `make mismatch` | runs gm_cm in the 20 fixed-seed mismatch samples of each range at the typical corner |
+| `make crossings` | runs the shortest bench of each block (input_gm, gm_cm, gmstep, gain, cmfb, func and startup) at the crossing corners of benches/crossings.toml, outside CI, and writes build/crossings/results.md |
+| `make plots`, `make layout-png` | draw doc/plots/gm_cm_tt.png from the gm_cm runs of a run folder (RUN, default the last whole run, build/signoff/woodgrain) and doc/plots/wg_input_layout.png from the layout |
+| `make char` | repeats the unit-pair run that sets the tail ratio k |
 
-`make char` repeats the unit-pair run that sets the tail ratio k. `.ci/run` installs what CI needs and calls `make test`.
-
-A whole `signoff run` on 8 cores took 45 min 56 s of wall time (run S, from its log: real 45m56s, user 338 min), of which the planted faults took 327 s.
+`.ci/run` installs what CI needs, calls `make test` and prints the verdict of each configuration. The IP has no logic beyond the static inverters of its digital pins, so it has no logic bench and no OpenROAD flow.
 
 ## 5 Files
 
@@ -92,10 +115,11 @@ A whole `signoff run` on 8 cores took 45 min 56 s of wall time (run S, from its 
 |---|---|
 | cells/ | hand-written device lists of the four leaf cells, with the reasons for their sizes |
 | xschem/ | the leaf schematics and symbols, typed out from cells/ by tools/cir2sch.py (do not edit) |
-| spice/woodgrain.spice | the two top levels, hand-written; the leaf netlists are built here by xschem |
-| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the trim body, and the unit-pair run in char/ |
+| spice/woodgrain.spice | the two top levels, hand-written, with the estimated wire loads between cells; the leaf netlists are built here by xschem |
+| layout/ | the Magic Tcl script that draws wg_input |
+| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the CM-sweep sampling shared by gm_cm and the trim body (cm_samples.inc), the trim body, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
 | wgmeas/ | measurement code: THD, gm extraction, the trim search and the post-processing of the decks |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (woodgrain.toml of kind models, wg_input.toml of kind analog), their locked limits and the list of open items |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, one note a design failure in doc/failures/, and the gm-against-CM plot in doc/plots/, generated by tools/plot_gm_cm.py |
-| tools/ | tools/cir2sch.py, which types the schematics out of cells/, and tools/plot_gm_cm.py |
+| doc/ | the design review table, the crossing results, one note a design failure in doc/failures/, and the plots in doc/plots/, drawn by tools/plot_gm_cm.py and tools/render_layout.py |
+| tools/ | tools/cir2sch.py, which types the schematics out of cells/, the two plot scripts, and tools/sim_status.py, which tells a missed row from a bench that did not run in the table of a `signoff sim` |
