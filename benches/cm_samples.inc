@@ -2,8 +2,9 @@
 *  cm_samples.inc   gm sample pairs over the input-CM ramp
 * ------------------------------------------------------------------
 * Control-section text, included after the transient. It needs the
-* vectors points and sample_start (the first period of the sweep), and
-* leaves vcm, i_pos and i_neg in a new plot scaled by cm.
+* vectors points, sample_start (the first period of the sweep) and
+* isample (the differential current to sample), and leaves vcm, i_pos
+* and i_neg in a new plot scaled by cm.
 
 * one pair of samples a microsecond, late in each half period
 let vcm_k = vector(points)
@@ -13,8 +14,8 @@ let k = 0
 while k < points
   let tp = sample_start + 1u*k + 0.48u
   let tn = sample_start + 1u*k + 0.98u
-  meas tran ipk find i(vsense) at=$&tp
-  meas tran ink find i(vsense) at=$&tn
+  meas tran ipk find isample at=$&tp
+  meas tran ink find isample at=$&tn
   meas tran cmk find v(cms) at=$&tp
   let ipos_k[k] = ipk
   let ineg_k[k] = ink

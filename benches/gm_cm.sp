@@ -61,6 +61,7 @@ end
 echo "tail currents 0 to 4 at CM 0.1 V, 1.0 V, VDD/2, 2.2 V, VDD-0.1 V"
 
 let sample_start = 0
+let isample = i(vsense)
 .include benches/cm_samples.inc
 wrdata gm_cm.dat vcm i_pos i_neg
 echo "vdd = $&vdd" > meta.txt

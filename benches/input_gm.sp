@@ -55,31 +55,9 @@ tran 10n $&tstop 0 10n
 
 * Differential drain current, the part that the fold stage turns into
 * I_OUTP - I_OUTN. More current into DNP and less out of DPP both raise it.
-let idiff = i(vdnn) - i(vdnp) + i(vdpn) - i(vdpp)
-
-* one pair of samples a microsecond, late in each half period
-let vcm_k = vector(points)
-let ipos_k = vector(points)
-let ineg_k = vector(points)
-let k = 0
-while k < points
-  let tp = 1u*k + 0.48u
-  let tn = 1u*k + 0.98u
-  meas tran ipk find idiff at=$&tp
-  meas tran ink find idiff at=$&tn
-  meas tran cmk find v(cms) at=$&tp
-  let ipos_k[k] = ipk
-  let ineg_k[k] = ink
-  let vcm_k[k] = cmk
-  let k = k + 1
-end
-set tranplot = $curplot
-setplot new
-let cm = {$tranplot}.vcm_k
-let vcm = cm
-let i_pos = {$tranplot}.ipos_k
-let i_neg = {$tranplot}.ineg_k
-setscale cm
+let isample = i(vdnn) - i(vdnp) + i(vdpn) - i(vdpp)
+let sample_start = 0
+.include benches/cm_samples.inc
 wrdata input_gm.dat vcm i_pos i_neg
 echo "vdd = $&vdd" > meta.txt
 echo "rng = $&rng" >> meta.txt

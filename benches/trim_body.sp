@@ -49,6 +49,7 @@ echo "i_neg_mid = $&inmid"
 * CM sweep from 3 us
 if sweep > 0
   let sample_start = 3u
+  let isample = i(vsense)
 .include benches/cm_samples.inc
   wrdata gm_sweep.dat vcm i_pos i_neg
 end

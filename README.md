@@ -117,7 +117,7 @@ Each command does its own set-up (pip packages, the xschem start-up folder in HO
 | xschem/ | the leaf schematics and symbols, typed out from cells/ by tools/cir2sch.py (do not edit) |
 | spice/woodgrain.spice | the two top levels, hand-written, with the estimated wire loads between cells; the leaf netlists are built here by xschem |
 | layout/ | the Magic Tcl script that draws wg_input |
-| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the CM-sweep sampling shared by gm_cm and the trim body (cm_samples.inc), the trim body, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
+| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the CM-sweep sampling shared by gm_cm, input_gm and the trim body (cm_samples.inc), the trim body, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
 | wgmeas/ | measurement code: THD, gm extraction, the trim search and the post-processing of the decks |
 | signoff/ | the sign-off configurations (woodgrain.toml of kind models, wg_input.toml of kind analog), their locked limits and the list of open items |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
