@@ -80,6 +80,25 @@ mismatch: netlists layout
 	$(PYTHON) tools/sim_status.py gm_cm $$out $$status --config $(CONFIG)
 
 # ------------------------------------------------------------------
+#  trim map
+# ------------------------------------------------------------------
+# gm_code at tt in both ranges, then the committed map of the trim
+# procedure. The post of gm_code reads the old map and may fail or miss
+# trim_step, so the generator judges the raw tables of the run itself.
+TRIM_MAP_RUN ?= build/trim_map/gm_code_tt
+TRIM_MAP     ?= wgmeas/trim_map.csv
+
+.PHONY: trim-map
+trim-map: netlists layout
+	@mkdir -p $(dir $(TRIM_MAP_RUN))
+	@command="$(SIGNOFF) sim $(CONFIG) gm_code --corner tt --samples 0 -j $(CORES) --out $(TRIM_MAP_RUN)"; \
+	echo "$$command"; \
+	if $$command; then status=0; else status=$$?; fi; \
+	echo "$$command" > $(TRIM_MAP_RUN)/command.txt; \
+	if (( status )); then echo "signoff sim exited with $$status; the map is made from the raw tables"; fi
+	$(PYTHON) tools/make_trim_map.py $(TRIM_MAP_RUN) -o $(TRIM_MAP)
+
+# ------------------------------------------------------------------
 #  tools and folders
 # ------------------------------------------------------------------
 setup: build/setup.done
@@ -133,7 +152,7 @@ layout:
 
 layout-png: layout
 	@mkdir -p $(dir $(LAYOUT_PNG))
-	$(PYTHON) tools/render_layout.py build/layout/wg_input.gds $(LAYOUT_PNG) --width 900
+	$(PYTHON) tools/render_layout.py build/layout/wg_input.gds $(LAYOUT_PNG) --width 600
 
 # ------------------------------------------------------------------
 #  tests and sign-off
@@ -147,6 +166,8 @@ test: layout
 test: netlists
 	@rm -rf $(TEST_LOGS)
 	@mkdir -p $(TEST_LOGS)
+	@echo "started = $$(date -u +%Y-%m-%dT%H:%M:%SZ)" > $(TEST_LOGS)/run.txt
+	@date +%s > $(TEST_LOGS)/start.s
 	$(PYTHON) -m pytest -q tests
 	@if [ -z "$(CONFIGS)" ]; then echo "No sign-off configuration in signoff/."; exit 1; fi
 	@failed=(); \
@@ -160,6 +181,9 @@ test: netlists
 	    *) failed+=($$config) ;; \
 	  esac; \
 	done; \
+	echo "finished = $$(date -u +%Y-%m-%dT%H:%M:%SZ)" >> $(TEST_LOGS)/run.txt; \
+	echo "wall_s = $$(( $$(date +%s) - $$(cat $(TEST_LOGS)/start.s) ))" >> $(TEST_LOGS)/run.txt; \
+	cat $(TEST_LOGS)/run.txt; \
 	if (( $${#failed[@]} )); then echo "Configurations not passed or open: $${failed[*]}"; exit 1; fi
 
 # gm against tail current of one unit pair, the run that sets k. The deck
@@ -172,16 +196,30 @@ char:
 	  ngspice -b ../../benches/char/unit_pair_gm.sp | grep '^itail'
 
 # ------------------------------------------------------------------
-#  datasheet plots
+#  datasheet
 # ------------------------------------------------------------------
-# RUN is the --out folder of a signoff run or sim that holds gm_cm at tt;
-# the default is the last whole run.
+# RUN is the --out folder of a whole signoff run of CONFIG, and RUN_INFO
+# the run.txt that make test wrote with it; the default is the last whole
+# run. plots draws the tt curve alone and also takes the folder of a sim.
 RUN         ?= build/signoff/$(NAME)
+RUN_INFO    ?= build/test/run.txt
 PLOTS       ?= doc/plots
+DATASHEET   ?= doc/datasheet.rst
+
+# The long model records are rebuilt from RUN's model cards whenever a
+# model-records target stands in this file.
+MODEL_RECORDS := $(shell grep -Eq '^model-records[ :]' $(firstword $(MAKEFILE_LIST)) && echo yes)
+
+.PHONY: datasheet
 
 plots: setup
 	@mkdir -p $(PLOTS)
 	$(PYTHON) tools/plot_gm_cm.py $(RUN)/spec/gm_cm $(PLOTS)/gm_cm_tt.png
+
+datasheet: setup
+	$(if $(MODEL_RECORDS),$(MAKE) -f $(firstword $(MAKEFILE_LIST)) model-records RUN=$(RUN))
+	$(PYTHON) tools/datasheet.py $(RUN) --run-info $(RUN_INFO) --config $(CONFIG) \
+	  --plots $(PLOTS) --output $(DATASHEET)
 
 # ------------------------------------------------------------------
 #  crossing corners, outside CI
@@ -220,3 +258,22 @@ crossings: netlists layout
 clean:
 	rm -rf build
 	rm -f spice/wg_*.spice
+
+# ------------------------------------------------------------------
+#  Verilog-A model and its long records, outside CI
+# ------------------------------------------------------------------
+# The records take the tt cards that the model bench wrote into RUN
+# (RUN/spec/model/tt_rng_0 and tt_rng_1) and simulate the model alone.
+MODEL_OSDI       := build/va/woodgrain.osdi
+MODEL_RECORD_DIR ?= build/model-records
+
+.PHONY: model model-records
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): va/woodgrain.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+model-records: setup model
+	$(PYTHON) -m wgmeas.model_records $(RUN) $(MODEL_OSDI) $(MODEL_RECORD_DIR)

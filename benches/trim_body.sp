@@ -2,9 +2,9 @@
 *  trim_body.sp   gm at mid-supply and over CM, one trim code
 * ------------------------------------------------------------------
 * The trim command puts the corner's header, the cells, .param code and
-* .param sweep in front of this text. A run with sweep = 0 stops after
-* the mid-supply pair; the code that the search picks is run again with
-* sweep = 1 for its CM sweep.
+* .param sweep in front of this text. The run at code 16 has sweep = 0
+* and stops after the mid-supply pair. The code that the trim procedure
+* returns is run with sweep = 1, which adds its CM sweep.
 
 .include spice/woodgrain.spice
 .include benches/fixture.spice

@@ -60,8 +60,9 @@ XMPCMFB0   CMFBP   PCMFB   VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=10   L=
 XMPCMFB1   CMFBP   PCMFB   VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=10   L=8
 XMPCCMFB   ICMFB   PCAS    CMFBP   CMFBP  sky130_fd_pr__pfet_g5v0d10v5 W=100  L=1
 
-* DAC reference, N0 + 16 units
-XMUNIT0    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10  $ 64.7 nA a unit, small gates so the DAC is up within 1 us of the supply
+* DAC reference, N0 + 19 units, so that the design centre sits 6 % low in
+* current (4 % in gm) and the fast cold corner picks a code above 4
+XMUNIT0    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10  $ 39.9 nA a unit, small gates so the DAC is up within 1 us of the supply
 XMUNIT1    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT2    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT3    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
@@ -90,11 +91,29 @@ XMUNIT25   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=
 XMUNIT26   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT27   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT28   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT29   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT30   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT31   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT32   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT33   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT34   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT35   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT36   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT37   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT38   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT39   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT40   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT41   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT42   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT43   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT44   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT45   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT46   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 
 * tail cascode
 XMCTAIL    ITAIL   IREF    SUM     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=3    L=2   $ reference cascode density at code 16
 
-* always-on units
+* always-on units, N0 = 28 so that a code step stays under 2 % of gm
 XMON0      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON1      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON2      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
@@ -108,6 +127,21 @@ XMON9      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=
 XMON10     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON11     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON12     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON13     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON14     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON15     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON16     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON17     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON18     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON19     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON20     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON21     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON22     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON23     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON24     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON25     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON26     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON27     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 
 * bit 0 units
 XMSW0      SUM     SW0     DAC0    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5

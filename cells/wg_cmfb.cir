@@ -19,7 +19,8 @@ XMX0   SX    SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
 XMY0   SY    SY    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
 
 * output diode
-XMX1   CMO   SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
+XMX1   XD    SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
+XMX2   CMO   CMO   XD    XD   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2    $ level shift, so XMX1's impact-ionisation current stays out of CMO at 3.6 V
 XMO    CMO   CMO   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ low-impedance CMO, no second slow pole
 
 * ------------------------------------------------------------------
@@ -30,4 +31,7 @@ CWTA   TA   VSS   10f   $ estimated wire load
 CWTB   TB   VSS   10f   $ estimated wire load
 CWSX   SX   VSS   10f   $ estimated wire load
 CWSY   SY   VSS   10f   $ estimated wire load
+
+* inside one group, 20 um
+CWXD   XD   VSS   2f    $ estimated wire load
 .ends

@@ -67,13 +67,32 @@ def test_trim_on_ngspice(tmp_path, cases, run_post, figures_of, rng, gm_us):
     })
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    # code 15 gives 0.99 of target and code 16 gives 1.014
+    # 1.014 of target at code 16, which the map trims with code 15, where
+    # the stand-in gives 0.99 of target
     assert figures["code"] == 15
+    assert figures["gm16_us"] == pytest.approx(gm_us / 0.99 * 1.014, abs=1e-4)
     assert figures["gm_us"] == pytest.approx(gm_us, abs=1e-4)
     assert figures["err_pct"] == pytest.approx(1.0, abs=1e-4)
     assert figures["var_pct"] == pytest.approx(24.025, abs=1e-4)
-    searched = [path for path in folder.glob("trim_c*.sp")
-                if not path.stem.endswith("_sweep")]
-    assert 1 <= len(searched) <= 8
-    assert [path.name for path in folder.glob("trim_c*_sweep.sp")] == ["trim_c15_sweep.sp"]
+    assert sorted(path.name for path in folder.glob("trim_c*.sp")) == [
+        "trim_c15_sweep.sp", "trim_c16.sp"]
     assert [path.name for path in folder.glob("gm_sweep*.dat")] == ["gm_sweep_c15.dat"]
+
+
+@pytest.mark.parametrize("rng, target", [(1, 100.0), (0, 25.0)])
+def test_gm_code_deck(tmp_path, cases, run_post, figures_of, rng, target):
+    deck = tmp_path / "gm_code.sp"
+    text = (cases / "decks" / "gm_code.sp").read_text()
+    text = text.replace(".include wg_fake.sp", f'.include "{cases / "decks" / "wg_fake.sp"}"')
+    deck.write_text(text.replace(".param vdd=3.3 rng=1", f".param vdd=3.3 rng={rng}"))
+    folder = simulate(deck, tmp_path / "run")
+    figures = figures_from(run_post, figures_of, "wgmeas.post_gm_code", folder)
+
+    # the stand-in gives target x (0.63 + 0.024 x code) at every code
+    values = [target * (0.63 + 0.024 * code) for code in range(32)]
+    assert figures["gm16_us"] == pytest.approx(values[16], abs=1e-4)
+    assert figures["code"] == 15
+    assert figures["step_pct"] == pytest.approx(100 * 0.024 / (0.63 + 0.024 * 14), abs=1e-4)
+    lines = (folder / "gm_code.csv").read_text().splitlines()
+    assert lines[0] == "code,gm_us"
+    assert [float(line.split(",")[1]) for line in lines[1:]] == pytest.approx(values, abs=1e-5)

@@ -22,6 +22,8 @@ def bench(tmp_path, cases):
     folder.mkdir()
     header = tmp_path / "header.sp"
     header.write_text("* corner header\n.param vdd=3.3\n.param rng=1\n")
+
+    # 110 uS at code 16, which the committed map trims with code 9
     return {
         "PATH":            f"{binary}{os.pathsep}{os.environ['PATH']}",
         "SIGNOFF_DIR":     str(folder),
@@ -29,6 +31,7 @@ def bench(tmp_path, cases):
         "SIGNOFF_NETLIST": str(cases / "decks" / "wg_fake.sp"),
         "SIGNOFF_RNG":     "1",
         "SIGNOFF_VDD":     "3.3",
+        "FAKE_NGSPICE_GM": "62,3",
     }
 
 
@@ -43,25 +46,32 @@ def calls(environment):
 
 
 # ------------------------------------------------------------------
-#  search and figures
+#  procedure and figures
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("rng, base, step, code, error", [
-    ("1", 50, 3, 17, 1.0),
-    ("1", 51, 3, 16, 1.0),
-    ("0", 10, 1, 15, 0.0),
-    ("0", 1, 0.5, 31, 34.0),
-    ("1", 150, 1, 0, 50.0),
+# The stand-in's gm is base + step x code (uS), so the gm at the returned
+# code differs from what the map predicts, and the figures must show the
+# simulated value. Codes follow the committed map.
+@pytest.mark.parametrize("rng, base, step, code", [
+    ("1", 62, 3, 9),
+    ("1", 100, 0, 16),
+    ("1", 58, 2.5, 18),
+    ("1", 42, 3, 26),
+    ("0", 27.5, 0, 9),
+    ("0", 10, 1, 13),
+    ("0", 6.5, 1, 26),
 ])
-def test_trim_figures(bench, run_post, figures_of, rng, base, step, code,
-                      error):
+def test_trim_figures(bench, run_post, figures_of, rng, base, step, code):
     bench.update(SIGNOFF_RNG=rng, FAKE_NGSPICE_GM=f"{base},{step}")
     result = run_trim(run_post, bench)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert list(figures) == ["code", "gm_us", "err_pct", "var_pct"]
+    assert list(figures) == ["code", "gm16_us", "gm_us", "err_pct", "var_pct"]
     assert figures["code"] == code
-    assert figures["gm_us"] == pytest.approx(base + step * code, abs=1e-6)
-    assert figures["err_pct"] == pytest.approx(error, abs=1e-6)
+    assert figures["gm16_us"] == pytest.approx(base + step * 16, abs=1e-6)
+    gm_us = base + step * code
+    assert figures["gm_us"] == pytest.approx(gm_us, abs=1e-6)
+    target = 100 if rng == "1" else 25
+    assert figures["err_pct"] == pytest.approx(100 * abs(gm_us / target - 1), abs=1e-6)
     spread = 0.01 + 0.0005 * code
     assert figures["var_pct"] == pytest.approx(200 * spread / (1 - spread), abs=1e-6)
 
@@ -69,14 +79,11 @@ def test_trim_figures(bench, run_post, figures_of, rng, base, step, code,
 def test_trim_runs_and_files(bench, run_post, figures_of):
     result = run_trim(run_post, bench)
     assert result.returncode == 0, result.stderr
-    picked = int(figures_of(result.stdout)["code"])
+    assert figures_of(result.stdout)["code"] == 9
+
+    # one measurement at code 16, then the sweep at the returned code
     runs = calls(bench)
-    searched = [int(code) for code, sweep, *_ in runs if sweep == "0"]
-    swept = [int(code) for code, sweep, *_ in runs if sweep == "1"]
-    assert 1 <= len(searched) <= 8
-    assert len(set(searched)) == len(searched)
-    assert swept == [picked]
-    assert runs[-1][:2] == [str(picked), "1"]
+    assert [run[:2] for run in runs] == [["16", "0"], ["9", "1"]]
     folder = bench["SIGNOFF_DIR"]
     for code, sweep, *arguments in runs:
         run = f"trim_c{code}_sweep" if sweep == "1" else f"trim_c{code}"
@@ -85,7 +92,15 @@ def test_trim_runs_and_files(bench, run_post, figures_of):
             assert os.path.exists(os.path.join(folder, name)), name
     tables = sorted(name for name in os.listdir(folder)
                     if name.startswith("gm_sweep"))
-    assert tables == [f"gm_sweep_c{picked}.dat"]
+    assert tables == ["gm_sweep_c9.dat"]
+
+
+def test_trim_at_the_centre_code(bench, run_post, figures_of):
+    bench["FAKE_NGSPICE_GM"] = "100,0"
+    result = run_trim(run_post, bench)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["code"] == 16
+    assert [run[:2] for run in calls(bench)] == [["16", "0"], ["16", "1"]]
 
 
 def test_trim_deck(bench, run_post, cases):
@@ -100,9 +115,28 @@ def test_trim_deck(bench, run_post, cases):
     body = (cases / "trim" / "body.sp").read_text().splitlines()
     control = body.index(".control")
     assert lines[5:] == body[:control + 1] + ["set num_threads=1"] + body[control + 1:]
-    sweep = open(os.path.join(bench["SIGNOFF_DIR"], "trim_c17_sweep.sp")).read()
-    assert sweep.splitlines()[3:5] == [".param code=17", ".param sweep=1"]
+    sweep = open(os.path.join(bench["SIGNOFF_DIR"], "trim_c9_sweep.sp")).read()
+    assert sweep.splitlines()[3:5] == [".param code=9", ".param sweep=1"]
     assert sweep.splitlines()[5:] == lines[5:]
+
+
+# ------------------------------------------------------------------
+#  refusals of the procedure
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("rng, base, words", [
+    ("1", 140, "needs a code below 0"),
+    ("1", 80,  "needs a code above 31"),
+    ("0", 35,  "needs a code below 0"),
+    ("0", 20,  "needs a code above 31"),
+])
+def test_trim_refused_gm(bench, run_post, rng, base, words):
+    bench.update(SIGNOFF_RNG=rng, FAKE_NGSPICE_GM=f"{base},0")
+    result = run_trim(run_post, bench)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert words in result.stderr
+    assert f"gm = {base * 1e-6:g} S" in result.stderr
+    assert [run[:2] for run in calls(bench)] == [["16", "0"]]
 
 
 # ------------------------------------------------------------------
@@ -115,8 +149,10 @@ def test_trim_deck(bench, run_post, cases):
     ("missing",     "trim_c16",       ["no value for i_neg_mid"]),
     ("garbled",     "trim_c16",       ["i_pos_mid = 2.5e-07uA"]),
     ("negative",    "trim_c16",       ["not positive"]),
-    ("no_table",    "trim_c17_sweep", ["no gm_sweep.dat"]),
-    ("stray_table", "trim_c17_sweep", ["no gm_sweep.dat"]),
+    ("no_table",    "trim_c9_sweep",  ["no gm_sweep.dat"]),
+    ("stray_table", "trim_c9_sweep",  ["no gm_sweep.dat"]),
+    ("sweep_exit",  "trim_c9_sweep",  ["exited with status 1"]),
+    ("sweep_error", "trim_c9_sweep",  ["Error: timestep too small"]),
 ])
 def test_trim_failed_run(bench, run_post, mode, run, words):
     bench["FAKE_NGSPICE_MODE"] = mode

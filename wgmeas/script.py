@@ -5,8 +5,8 @@ import math
 import os
 import sys
 
-from wgmeas.code_search import SearchError
 from wgmeas.table import DataError
+from wgmeas.trim_code import TrimError
 
 
 class SimulationError(RuntimeError):
@@ -46,6 +46,6 @@ def main(program, body):
     """Run body(), report a failure on stderr and exit non-zero."""
     try:
         body()
-    except (DataError, SearchError, SimulationError, OSError) as error:
+    except (DataError, TrimError, SimulationError, OSError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------
-#  trim.py   trim command bench, mid-supply search and one sweep
+#  trim.py   trim command bench, one measurement and one sweep
 # ------------------------------------------------------------------
 import os
 import re
 import subprocess
 import sys
 
-from wgmeas import code_search, gm, script, table
+from wgmeas import gm, script, table, trim_code
 from wgmeas.script import SimulationError
 
 DV = 0.01
@@ -23,8 +23,8 @@ def environment(name):
 def range_setting():
     text = environment("SIGNOFF_RNG")
     try:
-        return gm.target(float(text))
-    except ValueError:
+        return trim_code.range_from_text(text)
+    except trim_code.TrimError:
         raise SimulationError(f"SIGNOFF_RNG = {text} is neither 0 nor "
                               "1") from None
 
@@ -93,7 +93,7 @@ class Bench:
         # are resolved against the project root, where the command starts.
         lines = [absolute_include(line) for line in lines]
         return "\n".join([
-            f"* woodgrain trim {'sweep' if sweep else 'search'}, code {code}",
+            f"* woodgrain trim {'sweep' if sweep else 'measurement'}, code {code}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             f".param code={code}",
@@ -148,15 +148,20 @@ class Bench:
         return value
 
     def sweep(self, code):
+        """gm at mid-supply and over the CM sweep at one code."""
         value = self.simulate(code, sweep=True)
         print(f"trim: code {code:2d}  gm {value * 1e6:.4g} uS, CM sweep",
               file=sys.stderr)
         path = self.sweep_path(code)
         data = table.read_table(path, ("vcm", "i_pos", "i_neg"))
         try:
-            return gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], DV)
+            values = gm.gm_sweep(data["vcm"], data["i_pos"], data["i_neg"], DV)
         except table.DataError as error:
             raise table.DataError(f"{path}: {error}") from None
+        if value <= 0:
+            raise table.DataError(f"trim_c{code}_sweep: gm at mid-supply is "
+                                  f"{value * 1e6:g} uS, not positive")
+        return value, values
 
 
 # ------------------------------------------------------------------
@@ -168,18 +173,19 @@ def run():
     with open(sys.argv[1]) as handle:
         body = handle.read()
     folder = script.run_folder()
-    goal = range_setting()
+    rng = range_setting()
     bench = Bench(folder, environment("SIGNOFF_HEADER"),
                   environment("SIGNOFF_NETLIST"), body)
 
-    # Codes are tried at mid-supply alone, and only the picked code is
-    # swept over CM.
-    result = code_search.search(bench.measure, goal)
-    sweep = bench.sweep(result.code)
+    # The procedure sees the range and the code-16 gm, nothing of the corner.
+    centre = bench.measure(trim_code.CENTRE)
+    code = trim_code.pick_code(rng, centre)
+    trimmed, sweep = bench.sweep(code)
     script.emit([
-        ("code",    result.code),
-        ("gm_us",   result.gm * 1e6),
-        ("err_pct", gm.error_pct(result.gm, goal)),
+        ("code",    code),
+        ("gm16_us", centre * 1e6),
+        ("gm_us",   trimmed * 1e6),
+        ("err_pct", gm.error_pct(trimmed, gm.target(rng))),
         ("var_pct", gm.variation_pct(sweep)),
     ])
 

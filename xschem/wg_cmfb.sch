@@ -203,7 +203,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 100 1050 100 1070 {}
 C {devices/lab_pin.sym} 100 1070 0 1 {name=l37
-lab=CMO}
+lab=XD}
 C {devices/lab_pin.sym} 60 1020 0 0 {name=l38
 lab=SX}
 N 100 990 100 970 {}
@@ -212,25 +212,44 @@ lab=VDD}
 N 100 1020 220 1020 {}
 C {devices/lab_pin.sym} 220 1020 0 1 {name=l40
 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1020 0 0 {name=MO
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1020 0 0 {name=MX2
+W=2
+L=2
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 540 1050 540 1070 {}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l41
+lab=CMO}
+C {devices/lab_pin.sym} 500 1020 0 0 {name=l42
+lab=CMO}
+N 540 990 540 970 {}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l43
+lab=XD}
+N 540 1020 660 1020 {}
+C {devices/lab_pin.sym} 660 1020 0 1 {name=l44
+lab=XD}
+T {level shift, so XMX1's impact-ionisation current stays out of CMO at 3.6 V} 480 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1020 0 0 {name=MO
 W=4
 L=2
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X}
-N 540 990 540 970 {}
-C {devices/lab_pin.sym} 540 970 0 1 {name=l41
+N 980 990 980 970 {}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l45
 lab=CMO}
-C {devices/lab_pin.sym} 500 1020 0 0 {name=l42
+C {devices/lab_pin.sym} 940 1020 0 0 {name=l46
 lab=CMO}
-N 540 1050 540 1070 {}
-C {devices/lab_pin.sym} 540 1070 0 1 {name=l43
+N 980 1050 980 1070 {}
+C {devices/lab_pin.sym} 980 1070 0 1 {name=l47
 lab=VSS}
-N 540 1020 660 1020 {}
-C {devices/lab_pin.sym} 660 1020 0 1 {name=l44
+N 980 1020 1100 1020 {}
+C {devices/lab_pin.sym} 1100 1020 0 1 {name=l48
 lab=VSS}
-T {low-impedance CMO, no second slow pole} 480 1090 0 0 0.25 0.25 {}
+T {low-impedance CMO, no second slow pole} 920 1090 0 0 0.25 0.25 {}
 T {------------------------------------------------------------------
 estimated wire loads, 0.1 fF per um of route
 ------------------------------------------------------------------
@@ -239,35 +258,45 @@ C {devices/capa.sym} 80 1360 0 0 {name=CWTA
 value=10f
 m=1}
 N 80 1330 80 1310 {}
-C {devices/lab_pin.sym} 80 1310 0 1 {name=l45
+C {devices/lab_pin.sym} 80 1310 0 1 {name=l49
 lab=TA}
 N 80 1390 80 1410 {}
-C {devices/lab_pin.sym} 80 1410 0 1 {name=l46
+C {devices/lab_pin.sym} 80 1410 0 1 {name=l50
 lab=VSS}
 C {devices/capa.sym} 520 1360 0 0 {name=CWTB
 value=10f
 m=1}
 N 520 1330 520 1310 {}
-C {devices/lab_pin.sym} 520 1310 0 1 {name=l47
+C {devices/lab_pin.sym} 520 1310 0 1 {name=l51
 lab=TB}
 N 520 1390 520 1410 {}
-C {devices/lab_pin.sym} 520 1410 0 1 {name=l48
+C {devices/lab_pin.sym} 520 1410 0 1 {name=l52
 lab=VSS}
 C {devices/capa.sym} 960 1360 0 0 {name=CWSX
 value=10f
 m=1}
 N 960 1330 960 1310 {}
-C {devices/lab_pin.sym} 960 1310 0 1 {name=l49
+C {devices/lab_pin.sym} 960 1310 0 1 {name=l53
 lab=SX}
 N 960 1390 960 1410 {}
-C {devices/lab_pin.sym} 960 1410 0 1 {name=l50
+C {devices/lab_pin.sym} 960 1410 0 1 {name=l54
 lab=VSS}
 C {devices/capa.sym} 1400 1360 0 0 {name=CWSY
 value=10f
 m=1}
 N 1400 1330 1400 1310 {}
-C {devices/lab_pin.sym} 1400 1310 0 1 {name=l51
+C {devices/lab_pin.sym} 1400 1310 0 1 {name=l55
 lab=SY}
 N 1400 1390 1400 1410 {}
-C {devices/lab_pin.sym} 1400 1410 0 1 {name=l52
+C {devices/lab_pin.sym} 1400 1410 0 1 {name=l56
+lab=VSS}
+T {inside one group, 20 um} 0 1590 0 0 0.4 0.4 {}
+C {devices/capa.sym} 80 1700 0 0 {name=CWXD
+value=2f
+m=1}
+N 80 1670 80 1650 {}
+C {devices/lab_pin.sym} 80 1650 0 1 {name=l57
+lab=XD}
+N 80 1730 80 1750 {}
+C {devices/lab_pin.sym} 80 1750 0 1 {name=l58
 lab=VSS}

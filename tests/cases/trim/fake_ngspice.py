@@ -18,12 +18,14 @@ gm = (base + step * code) * 1e-6
 if mode == "negative":
     gm = -gm
 offset = 4e-9
-print("Circuit: woodgrain trim search")
-if mode == "exit":
+print("Circuit: woodgrain trim")
+if mode == "exit" or (mode == "sweep_exit" and sweep):
     print("simulator gave up")
     sys.exit(1)
 if mode == "error":
     print("Error: unknown subckt: xdut inp inn outp outn wg_top")
+if mode == "sweep_error" and sweep:
+    print("Error: timestep too small; trouble with node xdut.cs")
 if mode == "fatal":
     print("doAnalyses: OP:  fatal singular matrix")
 if mode == "garbled":
@@ -33,7 +35,7 @@ else:
 if mode != "missing":
     print(f"i_neg_mid = {-gm * 0.0025 + offset:.5e}")
 
-# stray_table: the search runs leave a table and the sweep run writes none
+# stray_table: the code-16 run leaves a table and the sweep run writes none
 if mode == "stray_table" and not sweep:
     with open("gm_sweep.dat", "w") as table:
         table.write(" vcm i_pos i_neg\n 1.65 1e-6 -1e-6\n")
