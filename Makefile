@@ -206,18 +206,14 @@ RUN_INFO    ?= build/test/run.txt
 PLOTS       ?= doc/plots
 DATASHEET   ?= doc/datasheet.rst
 
-# The long model records are rebuilt from RUN's model cards whenever a
-# model-records target stands in this file.
-MODEL_RECORDS := $(shell grep -Eq '^model-records[ :]' $(firstword $(MAKEFILE_LIST)) && echo yes)
-
 .PHONY: datasheet
 
 plots: setup
 	@mkdir -p $(PLOTS)
 	$(PYTHON) tools/plot_gm_cm.py $(RUN)/spec/gm_cm $(PLOTS)/gm_cm_tt.png
 
-datasheet: setup
-	$(if $(MODEL_RECORDS),$(MAKE) -f $(firstword $(MAKEFILE_LIST)) model-records RUN=$(RUN))
+# The long model records are rebuilt from RUN's model cards first.
+datasheet: setup model-records
 	$(PYTHON) tools/datasheet.py $(RUN) --run-info $(RUN_INFO) --config $(CONFIG) \
 	  --plots $(PLOTS) --output $(DATASHEET)
 

@@ -60,9 +60,8 @@ XMPCMFB0   CMFBP   PCMFB   VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=10   L=
 XMPCMFB1   CMFBP   PCMFB   VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=10   L=8
 XMPCCMFB   ICMFB   PCAS    CMFBP   CMFBP  sky130_fd_pr__pfet_g5v0d10v5 W=100  L=1
 
-* DAC reference, N0 + 19 units, so that the design centre sits 6 % low in
-* current (4 % in gm) and the fast cold corner picks a code above 4
-XMUNIT0    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10  $ 39.9 nA a unit, small gates so the DAC is up within 1 us of the supply
+* DAC reference, N0 + 16 units
+XMUNIT0    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10  $ 40.8 nA a unit, small gates so the DAC is up within 1 us of the supply
 XMUNIT1    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT2    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT3    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
@@ -108,12 +107,11 @@ XMUNIT42   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=
 XMUNIT43   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT44   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT45   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
-XMUNIT46   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 
 * tail cascode
 XMCTAIL    ITAIL   IREF    SUM     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=3    L=2   $ reference cascode density at code 16
 
-* always-on units, N0 = 28 so that a code step stays under 2 % of gm
+* always-on units, N0 = 30 so that a code step stays under 2 % of gm
 XMON0      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON1      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON2      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
@@ -142,6 +140,8 @@ XMON24     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=
 XMON25     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON26     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON27     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON28     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON29     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 
 * bit 0 units
 XMSW0      SUM     SW0     DAC0    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5

@@ -61,6 +61,15 @@ def worst_values(folder):
     return values
 
 
+def pending_keys(path="signoff/pending"):
+    try:
+        with open(path) as handle:
+            return {line.split()[0] for line in handle
+                    if line.strip() and not line.startswith("#")}
+    except FileNotFoundError:
+        raise SystemExit(f"crossings_report: no {path}") from None
+
+
 def cell(row, limit, sense, value):
     if value is None:
         raise SystemExit(f"crossings_report: {row} has a crossing with no value")
@@ -119,10 +128,14 @@ def main():
             misses.append((row, bad))
     if not misses:
         print("Every row was met at every crossing.")
+    listed = pending_keys()
     for row, bad in misses:
+        key = f"crossing_{row}"
+        if key not in listed:
+            raise SystemExit(f"crossings_report: {row} is missed at a crossing, and "
+                             f"signoff/pending has no item {key}")
         print(f"{row} is missed at {len(bad)} of {len(CORNERS)} crossings ({'; '.join(bad)}).")
-        print("The same row is missed at the sign-off corners and stands in signoff/pending")
-        print("with its cause, so the crossings are kept as a record and add no row.")
+        print(f"The misses stand in signoff/pending as the open item {key}, with their cause.")
         print()
 
 
