@@ -18,7 +18,7 @@ SIGNOFF     ?= signoff
 CONFIG      ?= signoff/woodgrain.toml
 CORES       ?= $(shell nproc)
 CORNER      ?= tt
-BENCHES     ?= gm_cm trim thd gain cmfb startup gmstep power func
+BENCHES     ?= gm_cm trim gm_code thd gain cmfb startup gmstep power func model
 
 NAME        := $(basename $(notdir $(CONFIG)))
 CELLS       := $(patsubst cells/%.cir,%,$(wildcard cells/*.cir))

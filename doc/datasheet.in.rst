@@ -215,7 +215,10 @@ which gm has fallen by 1 % and by 10 % from its small-signal value.
 {{ figure_linearity }}
 
 The second is a long THD record at 100 kHz with 100 mVpp differential
-input at mid-supply common mode, with the harmonics given below.
+input at mid-supply common mode, with the harmonics given below. The
+model's distortion comes from its smooth output-current limit alone and
+is not fitted to the transistors, so the record gives the model's own
+figure, which lies above the thd row of section 4.
 
 {{ thd_record }}
 {% else %}

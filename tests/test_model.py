@@ -14,8 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNIT_UA = 5.8
 
 KNOWN = {
-    "xp": 2.05, "wp": 0.15, "kp": 110.0, "np": 1.6, "s0": 0.08, "s1": 0.13,
-    "s2": -0.15, "rho": 0.015, "cn": 0.975, "cd": 0.04, "nc": 50.0,
+    "xp": 2.05, "wp": 0.15, "kp": 110.0, "np": 1.6, "s0": 0.06, "s1": 0.05,
+    "d1": 0.09, "d2": -0.10, "rho": 0.015, "cn": 0.975, "cd": 0.04, "nc": 50.0,
+    "ce": 0.02,
     "gp": 95e-6, "qp": 1.2, "ap": 0.54, "gn": 93e-6, "qn": 3.5, "an": 0.56,
     "vn": 0.71, "wn": 0.07,
 }
@@ -50,7 +51,7 @@ def test_fit_recovers_unit_current(fitted):
 
 @pytest.mark.parametrize("name, tolerance", [
     ("gp", 0.03), ("gn", 0.03), ("ap", 0.05), ("an", 0.05), ("cn", 0.03),
-    ("xp", 0.03), ("vn", 0.03), ("rho", 0.2), ("s1", 0.3), ("cd", 0.3),
+    ("xp", 0.03), ("vn", 0.03), ("rho", 0.2), ("d1", 0.3), ("cd", 0.3),
 ])
 def test_fit_recovers_parameters(fitted, name, tolerance):
     parameters, _ = fitted
@@ -65,6 +66,37 @@ def test_fit_predicts_code_it_did_not_see(fitted):
     assert model_fit.worst_error_pct(predicted, values) < 0.5
 
 
+def p_share_at_half_takeover(parameters, code):
+    x = np.linspace(1.0, 3.2, 4401)
+    r = model_fit.code_ratio(code)
+    i_p, i_n = model_fit.currents(parameters, x, r)
+    where = np.nonzero(i_n >= 0.5 * r)[0][0]
+    return i_p[where] / r
+
+
+def test_loop_offset_moves_the_takeover_with_the_tail_current():
+    # an offset that does not scale with the tail current weighs more at
+    # a low code, so the N pair reaches half its current sooner there
+    plain = dict(KNOWN, s0=0.0, s1=0.0, d1=0.0, d2=0.0, rho=1e-4)
+    assert p_share_at_half_takeover(plain, 0) == pytest.approx(
+        p_share_at_half_takeover(plain, 31), abs=2e-3)
+    offset = dict(plain, d1=0.1)
+    assert (p_share_at_half_takeover(offset, 0)
+            > p_share_at_half_takeover(offset, 31) + 0.01)
+
+
+def test_clamp_passes_its_share_of_the_excess():
+    x = np.array([3.1])
+    r = np.array([1.0])
+    tight = dict(KNOWN, ce=0.0)
+    _, clamped = model_fit.currents(tight, x, r)
+    _, free = model_fit.currents(dict(tight, cn=10.0), x, r)
+    _, leaky = model_fit.currents(KNOWN, x, r)
+    excess = free[0] - (KNOWN["cn"] + KNOWN["cd"])
+    assert clamped[0] == pytest.approx(KNOWN["cn"] + KNOWN["cd"], rel=0.02)
+    assert leaky[0] - clamped[0] == pytest.approx(KNOWN["ce"] * excess, rel=0.05)
+
+
 def test_fit_tells_ranges_apart():
     # a fit of the low range gives a quarter of the high range's gm
     low = dict(KNOWN, gp=KNOWN["gp"] / 4, gn=KNOWN["gn"] / 4)
@@ -76,8 +108,8 @@ def test_fit_tells_ranges_apart():
 
 def test_dac_law_at_the_design_centre_and_ends():
     assert model_fit.code_ratio(16) == pytest.approx(1.0)
-    assert model_fit.code_ratio(0) == pytest.approx(28 / 44)
-    assert model_fit.code_ratio(31) == pytest.approx(59 / 44)
+    assert model_fit.code_ratio(0) == pytest.approx(30 / 46)
+    assert model_fit.code_ratio(31) == pytest.approx(61 / 46)
 
 
 # ------------------------------------------------------------------
@@ -292,7 +324,7 @@ def test_compiled_model_gives_the_fitted_gm(compiled, cm, code, rng):
     suffix = model.SUFFIX[rng]
     fitted = {name: KNOWN[name] for name in model_fit.LAW_NAMES + model_fit.CURRENT_NAMES}
     output = {"il": 2e-5, "go": 5e-8, "gc": 3e-5}
-    shared = {"n0": 28, "iref0": 10e-6, "rin": 1e5}
+    shared = {"n0": model_fit.N0, "iref0": 10e-6, "rin": 1e5}
     rows = model.parameter_rows(fitted, output, shared, rng)
     model.write_parameters(str(folder), rows, "tt", rng)
     deck = folder / f"op_{cm}_{code}_{rng}.sp"

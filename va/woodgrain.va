@@ -42,13 +42,15 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
     parameter real wp_lo  = 0.1508     from (0:inf);    // V    width of the P tail's exponential edge
     parameter real kp_lo  = 150.5      from (0:inf);    // 1/V2 P tail triode current coefficient
     parameter real np_lo  = 1.488      from (0:inf);    // -    sharpness of the P tail's saturation
-    parameter real s0_lo  = 0.05473    from (-1:inf);   // -    square-root constant excess, P pair whole
-    parameter real s1_lo  = 0.1409     from (-inf:inf); // -    rise of that constant as the P pair turns off
-    parameter real s2_lo  = -0.0713    from (-inf:inf); // -    bow of that constant through the handover
+    parameter real s0_lo  = 0.0620     from (-1:inf);   // -    square-root constant excess, P pair whole
+    parameter real s1_lo  = 0.0490     from (-inf:inf); // -    rise of that constant as the P pair turns off
+    parameter real d1_lo  = 0.0880     from (-inf:inf); // -    loop offset as the P pair turns off
+    parameter real d2_lo  = -0.0800    from (-inf:inf); // -    bow of the loop offset through the handover
     parameter real rho_lo = 0.01698    from [0:inf);    // -    N residual, P pair whole
     parameter real cn_lo  = 0.9955     from (0:inf);    // -    I_N clamp against the tail current
     parameter real cd_lo  = 0.01982    from (-inf:inf); // -    I_N clamp offset
     parameter real nc_lo  = 60         from (0:inf);    // -    sharpness of the clamp
+    parameter real ce_lo  = 0.016      from [0:inf);    // -    share of the I_N excess that passes the clamp
 
     // ------------------------------------------------------------------
     //  output, 25 uS range
@@ -76,13 +78,15 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
     parameter real wp_hi  = 0.1509     from (0:inf);
     parameter real kp_hi  = 135.4      from (0:inf);
     parameter real np_hi  = 1.517      from (0:inf);
-    parameter real s0_hi  = 0.03834    from (-1:inf);
-    parameter real s1_hi  = 0.159      from (-inf:inf);
-    parameter real s2_hi  = -0.1128    from (-inf:inf);
+    parameter real s0_hi  = 0.047      from (-1:inf);
+    parameter real s1_hi  = 0.075      from (-inf:inf);
+    parameter real d1_hi  = 0.079      from (-inf:inf);
+    parameter real d2_hi  = -0.122     from (-inf:inf);
     parameter real rho_hi = 0.01891    from [0:inf);
     parameter real cn_hi  = 0.9968     from (0:inf);
     parameter real cd_hi  = 0.02035    from (-inf:inf);
     parameter real nc_hi  = 58.85      from (0:inf);
+    parameter real ce_hi  = 0.018      from [0:inf);
 
     // ------------------------------------------------------------------
     //  output, 100 uS range
@@ -93,8 +97,8 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
 
     real vdd, threshold, hi, code, iref, r;
     real gp, qp, ap, gn, qn, an, vn, wn;
-    real xp, wp, kp, np, s0, s1, s2, rho, cn, cd, nc, il, go, gc;
-    real x, nhead, head, ip, f, s, under, in0, in;
+    real xp, wp, kp, np, s0, s1, d1, d2, rho, cn, cd, nc, ce, il, go, gc;
+    real x, nhead, head, ip, f, s, offset, under, in0, clamp, excess, in;
     real gmp, gmn, gm, vid, limit, id, vocm;
 
     analog function real pick;
@@ -116,10 +120,14 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
         softplus = max(z, 0) + ln(1 + exp(-abs(z)));
     endfunction
 
+    // scaled by the smaller input, so that a tiny input cannot overflow the powers
     analog function real softmin;
         input a, b, n;
-        real a, b, n;
-        softmin = pow(pow(a, -n) + pow(b, -n), -1/n);
+        real a, b, n, low;
+        begin
+            low = min(a, b);
+            softmin = low*pow(pow(a/low, -n) + pow(b/low, -n), -1/n);
+        end
     endfunction
 
     // moderate-inversion gm against current, 1 at the unit current,
@@ -166,11 +174,13 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
         np  = pick(np_lo,  np_hi,  hi);
         s0  = pick(s0_lo,  s0_hi,  hi);
         s1  = pick(s1_lo,  s1_hi,  hi);
-        s2  = pick(s2_lo,  s2_hi,  hi);
+        d1  = pick(d1_lo,  d1_hi,  hi);
+        d2  = pick(d2_lo,  d2_hi,  hi);
         rho = pick(rho_lo, rho_hi, hi);
         cn  = pick(cn_lo,  cn_hi,  hi);
         cd  = pick(cd_lo,  cd_hi,  hi);
         nc  = pick(nc_lo,  nc_hi,  hi);
+        ce  = pick(ce_lo,  ce_hi,  hi);
         il  = pick(il_lo,  il_hi,  hi);
         go  = pick(go_lo,  go_hi,  hi);
         gc  = pick(gc_lo,  gc_hi,  hi);
@@ -184,12 +194,20 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
         head = kp*pow(wp*softplus((xp - x)/wp), 2) + 1e-12;
         ip = softmin(r, head, np);
 
-        // N pair: square-root control, residual and clamp
+        // N pair: square-root control, residual and clamp. The loop offsets
+        // d1 and d2 do not scale with the tail current, like a threshold
+        // offset, so the N pair takes over relatively earlier at a low code.
         f = ip/r;
-        s = 1 + s0 + s1*(1 - f) + s2*f*(1 - f);
-        under = s*sqrt(r) - sqrt(ip);
-        in0 = pow(0.5*(under + sqrt(under*under + 1e-8)), 2) + rho*r;
-        in = softmin(cn*r + cd, in0, nc);
+        s = 1 + s0 + s1*(1 - f);
+        offset = d1*(1 - f) + d2*f*(1 - f);
+        under = s*sqrt(r) + offset - sqrt(ip);
+        in0 = pow(0.5*(under + sqrt(under*under + 1e-8)), 2) + rho*r + 1e-12;
+
+        // kept positive while IREF starts up
+        clamp = cn*r + cd;
+        clamp = 0.5*(clamp + sqrt(clamp*clamp + 1e-8));
+        excess = in0 - clamp;
+        in = softmin(clamp, in0, nc) + ce*0.5*(excess + sqrt(excess*excess + 1e-4));
 
         // ------------------------------------------------------------------
         //  gm of each pair

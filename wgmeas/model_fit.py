@@ -29,11 +29,13 @@ CURRENT_PARAMETERS = [
     ("np",  "-",    "sharpness of the P tail's saturation",                 0.5,   20.0),
     ("s0",  "-",    "square-root constant excess, P pair whole",            -0.5,  0.5),
     ("s1",  "-",    "rise of that constant as the P pair turns off",        -1.0,  1.0),
-    ("s2",  "-",    "bow of that constant through the handover",            -2.0,  2.0),
+    ("d1",  "-",    "loop offset as the P pair turns off",                  -0.5,  0.5),
+    ("d2",  "-",    "bow of the loop offset through the handover",          -2.0,  2.0),
     ("rho", "-",    "N residual, P pair whole",                             0.0,   0.3),
     ("cn",  "-",    "I_N clamp against the tail current",                   0.5,   2.0),
     ("cd",  "-",    "I_N clamp offset",                                     -0.3,  0.3),
     ("nc",  "-",    "sharpness of the clamp",                               2.0,   60.0),
+    ("ce",  "-",    "share of the I_N excess that passes the clamp",        0.0,   0.3),
 ]
 
 LAW_PARAMETERS = [
@@ -76,8 +78,10 @@ def softplus(z):
     return np.maximum(z, 0) + np.log1p(np.exp(-np.abs(z)))
 
 
+# scaled by the smaller input, so that a tiny input cannot overflow the powers
 def softmin(a, b, n):
-    return (a ** -n + b ** -n) ** (-1.0 / n)
+    low = np.minimum(a, b)
+    return low * ((a / low) ** -n + (b / low) ** -n) ** (-1.0 / n)
 
 
 def pair_law(i, q, a):
@@ -94,11 +98,22 @@ def currents(p, x, r):
     """Unit-1 P and N pair currents, in unit currents."""
     head = p["kp"] * (p["wp"] * softplus((p["xp"] - x) / p["wp"])) ** 2 + 1e-12
     i_p = softmin(r, head, p["np"])
+
+    # The offsets d1 and d2 do not scale with the tail current, like a
+    # threshold offset in the square-root loop, so the N pair takes over
+    # relatively earlier at a low code.
     f = i_p / r
-    s = 1 + p["s0"] + p["s1"] * (1 - f) + p["s2"] * f * (1 - f)
-    under = s * np.sqrt(r) - np.sqrt(i_p)
-    i_n0 = (0.5 * (under + np.sqrt(under * under + 1e-8))) ** 2 + p["rho"] * r
-    i_n = softmin(p["cn"] * r + p["cd"], i_n0, p["nc"])
+    s = 1 + p["s0"] + p["s1"] * (1 - f)
+    offset = p["d1"] * (1 - f) + p["d2"] * f * (1 - f)
+    under = s * np.sqrt(r) + offset - np.sqrt(i_p)
+    i_n0 = (0.5 * (under + np.sqrt(under * under + 1e-8))) ** 2 + p["rho"] * r + 1e-12
+
+    # kept positive while IREF starts up
+    clamp = p["cn"] * r + p["cd"]
+    clamp = 0.5 * (clamp + np.sqrt(clamp * clamp + 1e-8))
+    excess = i_n0 - clamp
+    i_n = (softmin(clamp, i_n0, p["nc"])
+           + p["ce"] * 0.5 * (excess + np.sqrt(excess * excess + 1e-4)))
     return i_p, i_n
 
 
@@ -222,8 +237,8 @@ def fit_currents(x, x2, r, i_p, i_n, vdd):
     upper[0] = vdd
     best = None
     for width, coefficient in ((0.1, 100.0), (0.05, 30.0), (0.2, 300.0)):
-        start = [handover, width, coefficient, 2.0, 0.05, 0.15, 0.0,
-                 min(max(residual_floor, 0.0), 0.29), clamp, 0.0, 30.0]
+        start = [handover, width, coefficient, 2.0, 0.05, 0.15, 0.0, 0.0,
+                 min(max(residual_floor, 0.0), 0.29), clamp, 0.0, 30.0, 0.01]
         vector, cost = least_squares(residual, start, lower, upper)
         if best is None or cost < best[1]:
             best = (vector, cost)

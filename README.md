@@ -100,12 +100,17 @@ Each command does its own set-up (pip packages, the xschem start-up folder in HO
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, draws the layout and runs every bench once at the typical corner without mismatch samples, printing each bench's figures and rows as it ends, then writes the results table (build/characterise/results.md) and lists the missed rows; it fails only when a bench did not run |
-| `make test` | netlists the schematics, draws the layout, runs the pytest suite, then `signoff run` whole on every configuration in signoff/ (woodgrain.toml and wg_input.toml), and fails if any verdict is FAIL or ERROR |
+| `make test` | netlists the schematics, draws the layout, runs the pytest suite, then `signoff run` whole on every configuration in signoff/ (woodgrain.toml and wg_input.toml), writes the run's start, end and wall time to build/test/run.txt, and fails if any verdict is FAIL or ERROR |
+| `make datasheet` | builds doc/datasheet.rst and its curves in doc/plots/ from the last whole run (RUN, default build/signoff/woodgrain, with build/test/run.txt), after running the model's long records on that run's tt parameters |
+| `make model`, `make model-records` | compile va/woodgrain.va with OpenVAF into build/va/woodgrain.osdi; run gm against differential input up to the output current limit and a long THD record on the model alone, with the parameters of RUN's model runs at tt, into build/model-records/ |
+| `make trim-map` | runs gm_code at tt and writes the trim procedure's map, wgmeas/trim_map.csv |
 | `make layout` | runs layout/wg_input.tcl in Magic and writes build/layout/wg_input.gds |
 | `make mismatch` | runs gm_cm in the 20 fixed-seed mismatch samples of each range at the typical corner |
 | `make crossings` | runs the shortest bench of each block (input_gm, gm_cm, gmstep, gain, cmfb, func and startup) at the crossing corners of benches/crossings.toml, outside CI, and writes build/crossings/results.md |
-| `make plots`, `make layout-png` | draw doc/plots/gm_cm_tt.png from the gm_cm runs of a run folder (RUN, default the last whole run, build/signoff/woodgrain) and doc/plots/wg_input_layout.png from the layout |
+| `make plots`, `make layout-png` | draw doc/plots/gm_cm_tt.png from the gm_cm runs of RUN and doc/plots/wg_input_layout.png from the layout |
 | `make char` | repeats the unit-pair run that sets the tail ratio k |
+
+A part is trimmed with one measurement: gm at code 16 with the input CM at VDD/2, then `python3 -m wgmeas.trim_code --range 1 --gm 93.2e-6`, which prints the code to apply (section 6 of the datasheet).
 
 `.ci/run` installs what CI needs, calls `make test` and prints the verdict of each configuration. The IP has no logic beyond the static inverters of its digital pins, so it has no logic bench and no OpenROAD flow.
 
@@ -117,9 +122,10 @@ Each command does its own set-up (pip packages, the xschem start-up folder in HO
 | xschem/ | the leaf schematics and symbols, typed out from cells/ by tools/cir2sch.py (do not edit) |
 | spice/woodgrain.spice | the two top levels, hand-written, with the estimated wire loads between cells; the leaf netlists are built here by xschem |
 | layout/ | the Magic Tcl script that draws wg_input |
-| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the CM-sweep sampling shared by gm_cm, input_gm and the trim body (cm_samples.inc), the trim body, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
-| wgmeas/ | measurement code: THD, gm extraction, the trim search and the post-processing of the decks |
+| va/ | the Verilog-A model of woodgrain |
+| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the CM-sweep sampling shared by gm_cm, input_gm and the trim body (cm_samples.inc), the trim body, the model bench's decks and the long records in model/, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
+| wgmeas/ | measurement code: THD, gm extraction, the trim procedure and its map (trim_code.py, trim_map.csv), the trim and model command benches, the model fit and records, and the post-processing of the decks |
 | signoff/ | the sign-off configurations (woodgrain.toml of kind models, wg_input.toml of kind analog), their locked limits and the list of open items |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the crossing results, one note a design failure in doc/failures/, and the plots in doc/plots/, drawn by tools/plot_gm_cm.py and tools/render_layout.py |
-| tools/ | tools/cir2sch.py, which types the schematics out of cells/, the two plot scripts, and tools/sim_status.py, which tells a missed row from a bench that did not run in the table of a `signoff sim` |
+| doc/ | the datasheet (generated) and its template, the design review table, the crossing results, one note a design failure in doc/failures/, and the plots in doc/plots/ |
+| tools/ | tools/cir2sch.py, which types the schematics out of cells/, the datasheet builder, the trim-map generator, the crossing report, the plot and layout-picture scripts, and tools/sim_status.py, which tells a missed row from a bench that did not run in the table of a `signoff sim` |

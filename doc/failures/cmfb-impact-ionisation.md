@@ -6,4 +6,4 @@ An operating point at ff_hot in the high range, with the input at VDD/2 and no s
 
 Fix: a diode-connected PMOS (XMX2, W = 2 um, L = 2 um, body on its source) now sits between XMX1 and CMO. It shifts the XMX1 drain up by one gate-source voltage, so XMX1 sees about 1.3 V, and the mirror pair XMX0 and XMX1 also sees more equal drain voltages. The function bench then gives 22.2 mV at ff_hot in the high range and at most 15.1 mV elsewhere, cmfb_pm is at least 74.2 degrees, startup_ocm at most 2.63 us and dc_gain at least 64.9 dB (`signoff sim` runs of func, cmfb, startup and gain at every corner, 2026-12-25, wg_input extracted, DAC with N0 = 27).
 
-The crossings of func after the fix (`make crossings` of 2026-12-25 at 09:23, func and cmfb alone) still miss function_ocm at two corners outside the specification's range, both in the high range: 34.0 mV at ss, -40 C, 3.6 V and 34.1 mV at fs, -40 C, 3.0 V. At the first the fold stage needs 3.8 uA from the unit-1 CMFB sink (4.7 uA at tt), at the second the DDA tails deliver 4.4 uA of their 5 uA at 0.46 V of drain voltage. Two changes were tried there and not kept, because each mended one crossing and moved the other: DDA tails of W = 8 um, L = 4 um (14.7 and 46.8 mV), and the CMFB share of units 2 to 4 raised from 0.3 to 0.5 I_C together with those tails (13.8 and 29.6 mV, with cmfb_pm falling from 74.2 to 67.4 degrees at ff_cold). The two crossings stay listed as open.
+The crossings after the fix (`make crossings` of 2026-12-25 started at 10:30, with the final DAC) still miss function_ocm at two corners outside the specification's range, both in the high range: 34.4 mV at ss, -40 C, 3.6 V and 35.2 mV at fs, -40 C, 3.0 V. At the first the fold stage needs 3.8 uA from the unit-1 CMFB sink (4.7 uA at tt), and at the second the DDA tails deliver 4.4 uA of their 5 uA at 0.46 V of drain voltage. Two changes were tried at these crossings (`signoff sim` of func, with N0 = 28 in the DAC at the time) and not kept, because each mended one crossing and moved the other: DDA tails of W = 8 um, L = 4 um (14.7 and 46.8 mV), and the CMFB share of units 2 to 4 raised from 0.3 to 0.5 I_C together with those tails (13.8 and 29.6 mV, with cmfb_pm falling from 74.2 to 67.4 degrees at ff_cold). The two crossings stay listed as open.
