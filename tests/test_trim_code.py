@@ -57,7 +57,7 @@ def test_map_law(rng):
     steps = np.diff(ratios) / ratios[:-1]
     assert np.all(steps > 0)
 
-    # the DAC's reach about code 16 and steps near 0.58/(27 + code)
+    # the DAC's reach about code 16 and steps near 0.58/(30 + code)
     assert 0.74 < ratios[0] < 0.79
     assert 1.14 < ratios[31] < 1.19
     assert np.all(steps[4:] < 0.02)
@@ -76,14 +76,14 @@ def test_map_law(rng):
     (1.1, 9),
     (0.9, 26),
     (1.05, 12),
-    (0.95, 20),
+    (0.95, 21),
 ])
 def test_known_codes(rng, factor, code):
     assert pick_code(rng, factor * TARGETS[rng]) == code
 
 
 def test_tester_example():
-    assert pick_code(1, 93.2e-6) == 22
+    assert pick_code(1, 93.2e-6) == 23
 
 
 @pytest.mark.parametrize("rng", RANGES)
@@ -194,7 +194,7 @@ def test_whole_number_ranges():
 def test_cli_prints_the_code_alone(run_post):
     result = run_cli(run_post, "--range", "1", "--gm", "93.2e-6")
     assert result.returncode == 0
-    assert result.stdout == "22\n"
+    assert result.stdout == "23\n"
     assert result.stderr == ""
 
 
