@@ -9,8 +9,8 @@ The plan was read by three reviewers who had no part in it, one for
 ordinary operation, one for limits and mode changes and one for the
 budgets. They worked by hand and ran no simulation. The table below
 gives each finding with its failing case, the fix as built and the run
-or test that now covers it. Figures are the tt figures of run W2, the
-whole sign-off of 2026-12-25 started at 07:15 (wg_input extracted, the
+or test that now covers it. Figures are the tt figures of run W3, the
+whole sign-off of 2026-12-25 started at 11:11 (wg_input extracted, the
 other cells schematic with estimated wire loads), unless the row names
 another run.
 
@@ -30,7 +30,7 @@ another run.
      - The P tails are fixed sources of 3 I_T. The handover sits near
        VDD - Vsg_P - Vdsat. At tt the unit-1 P pair carries 5.59 uA at
        VDD/2 and the N command is 0.13 uA; at 2.2 V they are 1.44 uA and
-       2.49 uA, and at VDD - 0.1 V 0 and 5.87 uA (high range).
+       2.49 uA, and at VDD - 0.1 V 0 and 5.88 uA (high range).
      - gm_cm prints the unit-1 P pair current and the N command at CM
        0.1 V, 1.0 V, VDD/2, 2.2 V and VDD - 0.1 V (``tail_n_ua_0`` to
        ``tail_p_ua_4``), read as three times the ICN and ICP copies,
@@ -53,17 +53,17 @@ another run.
        three poles at 2.5 times crossover cost 65 degrees.
      - serious
      - The DDA ends in a diode (XMO) that mirrors into the CMFB share of
-       the sinks. Phase margin at tt is 76.9 degrees (high range) and
-       84.8 degrees (low range), worst of the three CMs, and at least
-       72.9 degrees at every corner.
+       the sinks. Phase margin at tt is 77.1 degrees (high range) and
+       84.9 degrees (low range), worst of the three CMs, and at least
+       74.2 degrees at every corner.
      - cmfb_pm at CM 0.3 V, VDD/2 and VDD - 0.3 V, both ranges, every
        corner.
    * - 4
      - The tail reference had three values; built from the DAC equation
        gm would be 17 % high at typical.
      - moderate
-     - wg_bias gives I_T = (3/16) IREF (13 + code)/29, 1.875 uA at code
-       16. function_tt is 2.7 % (high) and 3.8 % (low) at tt, and
+     - wg_bias gives I_T = (3/16) IREF (30 + code)/46, 1.875 uA at code
+       16. function_tt is 2.7 % (high) and 3.9 % (low) at tt, and
        function at most 23.3 % (ff_cold).
      - function_tt, function.
    * - 5
@@ -74,26 +74,28 @@ another run.
        the fold stage, where each unit adds 3/2 of them to its sources
        and sinks, switched with range. I_C in the unit-1 cascode is
        4.5 to 4.8 uA over CM 0.2 V to VDD - 0.2 V at tt, and the lowest
-       gain is 66.8 dB (high range) and 68.2 dB (low range).
+       gain at tt is 65.7 dB (high range) and 66.9 dB (low range).
      - dc_gain, which prints the unit-1 cascode current (``fold_ua``)
        at every CM of the gain sweep, and cmfb_pm at three CMs.
    * - 6
      - A square-root trim law picks a wrong code at the fast and slow
        corners.
      - serious
-     - The trim bench searches the code by simulation at the corner's
-       own conditions, so no law is assumed: each code it tries is
-       measured at mid-supply alone, and the CM sweep runs at the code it
-       picks. The one-measurement procedure with a committed gm-to-code
-       map is not built yet and is listed as open.
+     - No law is assumed. The trim procedure (wgmeas/trim_code.py) takes
+       the range and one gm measured at code 16 at mid-supply, and picks
+       the code through one committed table of gm(code)/gm(16) a range
+       (wgmeas/trim_map.csv, written by tools/make_trim_map.py from the
+       gm_code run at tt of 2026-12-25 at 10:16). The trim bench calls it
+       with that gm alone at every corner. trim_error is at most 0.94 %
+       and trim_flat at most 14.7 % (ff_cold, high range).
      - trim_error and trim_flat at every corner and both ranges; the
-       pytest cases of the search.
+       pytest cases of the procedure (tests/test_trim_code.py).
    * - 7
      - A power-up switch released by the loop's own current never
        releases at CM 0 V, and the planned fault would move no figure.
      - moderate
      - The switch (XMSU) is driven by a power-on pulse that releases at
-       about |Vtp| + Vtn. Every current of the loop and the fold stage
+       about \|Vtp\| + Vtn. Every current of the loop and the fold stage
        comes from IREF through mirrors, so the first cut had no
        zero-current state for the switch to guard: a startup run at tt
        on a copy with XMSU deleted (2026-12-25, first cut) gave the same
@@ -137,10 +139,11 @@ the shortest bench that shows it.
    * - 3
      - The trim procedure is told the corner, which a user trimming a
        chip does not know.
-     - Not built yet: the trim bench is still a search at the corner's
-       own conditions. The one-measurement procedure with one map a
-       range, used unchanged at every corner, is listed as open.
-     - open item ``trim_procedure``.
+     - Fixed: the trim bench measures gm at code 16 at mid-supply and
+       hands that value and the range, nothing else, to the procedure,
+       which applies the same map at every corner. trim_error is at most
+       0.94 % over the corners.
+     - trim_error (2.5 %) and trim_step (project row, 2 %).
    * - 4
      - The gm control is tested for stability only where it is idle.
      - Fixed: the gmstep bench finds the CM where the unit-1 N and P
@@ -155,7 +158,7 @@ the shortest bench that shows it.
 The revised plan was read against the specification and the first
 cut's measured figures by a reviewer who had no part in it. The table
 gives each finding with the fix as built and the run that covers it,
-from run W2 unless the row names another run.
+from run W3 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +176,9 @@ from run W2 unless the row names another run.
      - The N residual is kept and now tracks the P current: ML1 and ML4
        are long (L = 16 um) devices at nearly the same current density,
        and ML3 and ML4 were centred over the five corners. The N command
-       at VDD/2 is 0.09 to 0.17 uA over the corners, against 0.17 to
-       0.63 uA in the first cut. The clamp still acts at the top of the
-       range, and its planted fault is caught (30.4 and 33.5 %).
+       at VDD/2 is 0.07 to 0.20 uA over the corners and ranges, against
+       0.17 to 0.63 uA in the first cut. The clamp still acts at the top
+       of the range, and its planted fault is caught (30.4 and 33.4 %).
      - gm_flat at every corner (6.8 to 13.2 %), gm_flat_mismatch, the
        fault ``clamp_left_out``.
    * - 9
@@ -184,8 +187,10 @@ from run W2 unless the row names another run.
      - serious
      - The loop devices, the replica and its mirrors, the pairs and the
        P tails have four times the first cut's gate area at the same
-       W/L. The worst sample fell from 51.6 % to 24.8 %, but 10 of 40
-       samples still exceed 15 %. The clamp comparator XMK1 is the most
+       W/L. The worst sample fell from 51.6 % to 24.8 % in run W2 (10 of
+       40 samples over 15 %). Run W3, with the DAC and CMFB changes of
+       findings 11 and 13, has 15 of 40 over and a worst sample of
+       27.5 %. The clamp comparator XMK1 is the most
        sensitive device and must stay small for the speed of the control
        (doc/failures, mismatch at the handover).
      - gm_flat_mismatch, 20 samples in each range (open, three attempts
@@ -205,17 +210,39 @@ from run W2 unless the row names another run.
    * - 11
      - Trim steps too coarse for the one-measurement procedure.
      - serious
-     - Open: the procedure is not built, and the DAC keeps N0 = 13.
-     - open item ``trim_procedure``.
+     - N0 = 30 on a reference of N0 + 16 units, so code 16 still gives
+       (3/16) IREF. The step at the code that the procedure picks is at
+       most 1.92 % (ff_cold, high range), and the DAC reaches gm factors
+       of 0.78 to 1.16 about code 16 at tt. Lowering the design centre
+       instead slowed the gm control at ss_cold past gm_loop_settle
+       (doc/failures, design centre lowered). With N0 = 30 a half MSB no
+       longer moves gm past function_tt (6.6 and 7.6 %), and that fault
+       is a listed miss; model_agreement_tt catches the same patch.
+     - trim_step (project row, 2 %) and trim_error at every corner and
+       both ranges.
    * - 12
      - CI would not finish on a 2-core machine.
      - serious
      - The CM sweeps take a 100 ns step between the input toggles, and
        THD, start-up and the function bench 50 ns, all with Gear's
        method, because the trapezoidal rule rings in the loop of output
-       capacitors and the sense source at larger steps. The trim search
-       measures each code at mid-supply alone and sweeps only the code it
-       picks. Run W2 of both configurations took 7 min 22 s of wall time
-       on 8 cores (50 core-minutes of user time), against 46 min for the
-       first cut.
+       capacitors and the sense source at larger steps. The trim bench
+       measures code 16 at mid-supply and sweeps only the code that the
+       procedure picks. Run W2 took 7 min 22 s of wall time on 8 cores
+       (50 core-minutes of user time), against 46 min for the first cut.
+       Run W3, which adds the gm_code and model benches and two model
+       faults, took 18 min 12 s (121.7 core-minutes), under the 25
+       minutes of the budget.
      - the wall time of each whole run, read from its log.
+   * - 13
+     - Found in run W2, not in the plan: the output CM sits 76 mV below
+       VCM at ff_hot, because the CMFB's output mirror XMX1 sees 2.75 V
+       and its impact-ionisation current (0.42 uA) reaches CMO.
+     - serious
+     - A diode-connected PMOS (XMX2) between XMX1 and CMO lowers the
+       XMX1 drain voltage by one gate-source voltage (doc/failures,
+       output common mode low at 3.6 V). function_ocm is at most 22.2 mV
+       (ff_hot, high range). Two crossings outside the specification's
+       corners still miss it (34.4 and 35.2 mV).
+     - function_ocm at every corner; the open item
+       ``crossing_function_ocm``.

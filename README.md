@@ -39,59 +39,72 @@ The top-level subcircuit `woodgrain` has these ports, in this order. `woodgrain_
 
 ## 3 Results
 
-Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice, xschem and Magic). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints first.
+Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice, xschem, Magic and OpenVAF). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints first.
 
-Run W2 is `make test` of 2026-12-25 started at 07:15: the pytest suite, then `signoff run` of both configurations. It took 7 min 22 s of wall time on 8 cores (from its log: real 7m22s, user 49.7 min). The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. The models configuration signoff/woodgrain.toml passed 17 of its 21 spec items. Three of the four that failed are the open rows gm_flat_mismatch, function_ocm and model_agreement. The fourth was the pending row of trim_flat, which the run found met, and which was then taken off signoff/pending. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone.
+Run W3 is `make test` of 2026-12-25 started at 11:11: the pytest suite, then `signoff run` of both configurations. It took 18 min 12 s of wall time on 8 cores (from its log: real 18m12s, user 121.7 min). The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. In the models configuration signoff/woodgrain.toml 21 of its 22 spec items passed, and the one that failed is the open row gm_flat_mismatch. Three of its four planted faults were caught. The fourth, the DAC's most significant bit with half its units, is no longer caught by function_tt since the DAC has N0 = 30 (below), and the run ended in SIGNOFF FAIL for that alone, because the miss was not yet on the list of open items. It was then listed there as `woodgrain:faults:dac_msb_half`. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every transistor figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone, and model_agreement compares the Verilog-A model with those transistors.
 
-The table gives the tt figures of run W2 (low range / high range) and the worst value over the five corners.
+The table gives the figures of run W3 at tt (low range / high range, the worst value at tt where a bench prints several) and the worst value over the five corners. The datasheet (doc/datasheet.rst, built by `make datasheet` from run W3) gives the minimum, typical and maximum of every row.
 
 | Row | Limit | tt, 25 uS / 100 uS | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | gm_flat | at most 15 % | 7.1 / 7.4 % | 13.2 % (ff_hot, low range) | met | extracted wg_input |
-| gm_flat_mismatch | at most 15 % | worst sample 24.8 / 19.0 % | - | open: 10 of 40 samples over | extracted wg_input |
+| gm_flat_mismatch | at most 15 % | worst sample 27.5 / 24.6 % | - | open: 15 of 40 samples over | extracted wg_input |
 | gm_flat_stretch | at most 8 % (stretch) | 7.1 / 7.4 % | - | met at tt | extracted wg_input |
 | gm_flat_tt (project) | at most 15 % at tt | 7.1 / 7.4 % | - | met | extracted wg_input |
 | input_gm_flat | at most 15 % | 8.1 / 9.0 % | 14.4 % (ff_hot, low range) | met | extracted wg_input alone |
-| trim_error | at most 2.5 % | 0.09 / 0.76 % | 1.43 % (ff_cold, high range) | met | extracted wg_input |
-| trim_flat (project) | at most 15 % | 7.5 / 8.3 % | 14.7 % (ss_cold, high range) | met | extracted wg_input |
+| trim_error | at most 2.5 % | 0.15 / 0.27 % | 0.94 % (ff_cold, high range) | met | extracted wg_input |
+| trim_flat (project) | at most 15 % | 7.4 / 8.4 % | 14.7 % (ff_cold, high range) | met | extracted wg_input |
+| trim_step (project) | at most 2 % | 1.30 / 1.27 % | 1.92 % (ff_cold, high range) | met | extracted wg_input |
 | thd | at most 1 % | 0.29 / 0.29 % | 0.46 % (ff_cold, high range) | met | extracted wg_input |
-| dc_gain | at least 50 dB | 68.2 / 66.8 dB | 64.8 dB (ss_hot, high range) | met | extracted wg_input |
-| cmfb_pm | at least 55 deg | 84.8 / 76.9 deg | 72.9 deg (ff_cold, high range) | met | extracted wg_input |
-| startup_ocm | at most 5 us | 1.40 / 2.18 us | 2.52 us (ss_cold, high range) | met | extracted wg_input |
-| startup_gm | at most 2 % | 0.0001 / 0.0001 % | 0.002 % | met | extracted wg_input |
-| startup_gm_top (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % | met | extracted wg_input |
-| startup_ocm_top (project) | at most 10 mV | 0.13 / 0.38 mV | 0.63 mV | met | extracted wg_input |
-| startup_late_iref (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % | met | extracted wg_input |
-| gm_loop_settle | at most 1 us | 0.13 / 0.27 us | 0.87 us (ss_hot, low range) | met | extracted wg_input |
+| dc_gain | at least 50 dB | 66.9 / 65.7 dB | 64.9 dB (ss_hot, high range) | met | extracted wg_input |
+| cmfb_pm | at least 55 deg | 84.9 / 77.1 deg | 74.2 deg (ff_cold, high range) | met | extracted wg_input |
+| startup_ocm | at most 5 us | 1.77 / 2.30 us | 2.65 us (ss_cold, high range) | met | extracted wg_input |
+| startup_gm | at most 2 % | 0.0001 / 0.0004 % | 0.002 % | met | extracted wg_input |
+| startup_gm_top (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % (ff_hot) | met | extracted wg_input |
+| startup_ocm_top (project) | at most 10 mV | 0.14 / 0.39 mV | 0.66 mV (ss_hot) | met | extracted wg_input |
+| startup_late_iref (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % (ff_hot) | met | extracted wg_input |
+| gm_loop_settle | at most 1 us | 0.66 / 0.72 us | 0.87 us (ss_hot, low range) | met | extracted wg_input |
 | gm_loop_handover (project) | at most 1 us | 0.25 / 0.36 us | 0.41 us (ss_hot, high range) | met | extracted wg_input |
 | power | at most 1.2 mW, high range | - / 0.49 mW | - | met | extracted wg_input |
-| function_tt | at most 10 % | 3.8 / 2.7 % | - | met | extracted wg_input |
-| function | at most 30 % | 3.8 / 2.7 % | 23.3 % (ff_cold, low range) | met | extracted wg_input |
-| function_ocm (project) | at most 30 mV | 15.1 / 14.1 mV | 75.9 mV (ff_hot, high range) | open | extracted wg_input |
-| model_agreement | at most 3 % | not measured | - | open: the Verilog-A model is not built | - |
+| function_tt | at most 10 % | 3.9 / 2.7 % | - | met | extracted wg_input |
+| function | at most 30 % | 3.9 / 2.7 % | 23.3 % (ff_cold, low range) | met | extracted wg_input |
+| function_ocm (project) | at most 30 mV | 4.5 / 5.6 mV | 22.2 mV (ff_hot, high range) | met | extracted wg_input |
+| model_agreement | at most 3 % | 2.26 / 2.68 % | 2.84 % (ff_hot, high range) | met | model against extracted wg_input |
+| model_agreement_tt (project) | at most 3 % at tt | 2.26 / 2.68 % | - | met | model against extracted wg_input |
 
-The estimated wire loads of wg_fcasc, wg_cmfb, wg_bias and the top level were first added to the first cut alone. At tt gm_flat moved by less than 0.001 % (8.6505 and 8.9083 %), thd by less than 1e-6 %, and cmfb_pm fell from 86.0 to 85.3 degrees (low range) and from 79.8 to 78.4 degrees (high range), worst of three CMs; startup_ocm at ss_cold fell from 4.79 to 4.34 us (`signoff sim` runs of 2026-12-25 on the first cut's wg_input).
-
-gm_flat_stretch, the 8 % stretch row, is met at tt on the extracted input stage (7.4 % in the high range). It is printed and gates nothing. gm_cm at tt from run W2, drawn by `make plots`:
+gm_flat_stretch, the 8 % stretch row, is met at tt on the extracted input stage (7.4 % in the high range). It is printed and gates nothing. gm_cm at tt from run W3, drawn by `make plots`:
 
 ![gm against input CM at tt](doc/plots/gm_cm_tt.png)
 
-Both planted circuit faults and the layout fault were caught in run W2: the I_N clamp left out (in the schematic and the layout) by gm_flat_tt, the DAC's most significant bit with half its units by function_tt, and the gates of one unit pair crossed in the layout by LVS of the analog configuration.
+The planted faults of run W3 are listed below.
 
-The views of each cell stand as follows.
+| Fault | Patch | Caught by | Figure in W3 |
+|---|---|---|---|
+| clamp_left_out | the I_N clamp left out, in the schematic and the layout | gm_flat_tt | 30.4 / 33.4 % |
+| dac_msb_half | the DAC's most significant bit with half its units | function_tt: not caught, a listed miss | 6.6 / 7.6 % against 10 % |
+| dac_msb_half_model | the same patch | model_agreement_tt | 19.9 / 20.6 % |
+| dac_bit3_half | the DAC's bit 3 with half its units | model_agreement_tt | 9.30 / 9.35 % |
+| input_crossed_gates (wg_input.toml) | the gates of one unit pair crossed in the layout | LVS of the analog configuration | mismatch found |
 
-| Cell | Schematic | Layout | DRC | LVS | Extracted simulation | Model |
-|---|---|---|---|---|---|---|
-| wg_input | xschem, from cells/wg_input.cir | layout/wg_input.tcl, 95 x 141 um | clean (KLayout deck and Magic), run W2 | match, run W2 | every bench of both configurations | not built |
-| wg_fcasc | xschem, with estimated wire loads | not drawn | - | - | - | not built |
-| wg_cmfb | xschem, with estimated wire loads | not drawn | - | - | - | not built |
-| wg_bias | xschem, with estimated wire loads | not drawn | - | - | - | not built |
+The trim DAC now has N0 = 30 always-on units on a reference of N0 + 16 units, so code 16 still gives (3/16) IREF and every step at the codes that the corners select is under 2 % of gm (trim_step). With N0 = 13 a half MSB took 28 % of the mid-code current and function_tt caught it; with N0 = 30 it takes 17 % and moves gm by 6.6 and 7.6 %, inside the untrimmed 10 %. The model's DAC law catches the same slip. A first attempt lowered the design centre instead of raising N0 and slowed the gm control at ss_cold past gm_loop_settle (doc/failures, design centre lowered). The output CM error at 3.6 V came from impact ionisation in the CMFB's output mirror, whose drain voltage a series diode now lowers (doc/failures, output common mode low at 3.6 V).
 
-The layout of wg_input, drawn by `make layout-png` from the layout of run W2:
+The views stand as follows.
+
+| View | woodgrain (top) | wg_input | wg_fcasc | wg_cmfb | wg_bias |
+|---|---|---|---|---|---|
+| Schematic | spice/woodgrain.spice, hand-written | xschem, from cells/wg_input.cir | xschem, with estimated wire loads | xschem, with estimated wire loads | xschem, with estimated wire loads |
+| Layout | not drawn | layout/wg_input.tcl, 95 x 141 um | not drawn | not drawn | not drawn |
+| DRC | - | clean (KLayout deck and Magic), run W3 | - | - | - |
+| LVS | - | match, run W3 | - | - | - |
+| Extracted simulation | every bench of woodgrain.toml, with the extracted wg_input | every bench of both configurations | - | - | - |
+| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met (run W3) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
+| Datasheet | doc/datasheet.rst, from run W3 | its sections 4 to 8 | its sections 4 and 5 | its sections 4 and 5 | its sections 4 to 6 |
+
+The layout of wg_input, drawn by `make layout-png`:
 
 ![layout of wg_input](doc/plots/wg_input_layout.png)
 
-The crossing corners of the specification's ranges were run once with `make crossings`, outside CI; doc/crossings.rst records each result. The design failures met on the way, with their causes and fixes, are in doc/failures/, and the design review table is doc/design_review.rst.
+The crossing corners of the specification's ranges were run once with `make crossings` (started 2026-12-25 at 10:30, outside CI, on the design of run W3). doc/crossings.rst records each result. Every row is met at every crossing except function_ocm at two of the fourteen, which stands in signoff/pending. The design failures met on the way, with their causes and fixes, are in doc/failures/, and the design review table is doc/design_review.rst.
 
 ## 4 Use
 
