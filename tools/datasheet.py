@@ -869,36 +869,32 @@ def parameter_fields(inputs):
     }
 
 
+# bench, file, panel note, x label, y label, marker, alt text, caption
+CURVES = [
+    ("gm_cm", "gm_cm_corners.png", "code 16", "input CM (V)", "gm (uS)", None,
+     "gm against input CM at each corner",
+     "gm against input common mode at code 16, at each corner in both ranges"),
+    ("thd", "thd_cm_corners.png", "100 mVpp at 100 kHz", "input CM (V)", "THD (%)", "o",
+     "THD against input CM at each corner",
+     "THD of the differential output current at 0.3 V, VDD/2 and VDD-0.3 V input "
+     "common mode, at each corner in both ranges"),
+    ("gm_code", "gm_code_corners.png", "mid-supply CM", "trim code", "gm (uS)", None,
+     "gm against trim code at each corner",
+     "gm against trim code at mid-supply input common mode, at each corner in both ranges"),
+]
+
+
 def curve_fields(inputs, plots, output_folder):
     config, label = inputs.config, inputs.info.label()
     fields = {}
-    if inputs.flags["gm_cm"]:
-        curves = inputs.curves["gm_cm"]
-        path = os.path.join(plots, "gm_cm_corners.png")
-        draw(path, corner_panels(curves, config, "code 16"), "input CM (V)", "gm (uS)",
-             inputs.info.short())
-        fields["figure_gm_cm"] = figure_block(
-            path, output_folder, "gm against input CM at each corner",
-            f"gm against input common mode at code 16, at each corner in both ranges, "
-            f"from {label}.")
-    if inputs.flags["thd"]:
-        curves = inputs.curves["thd"]
-        path = os.path.join(plots, "thd_cm_corners.png")
-        draw(path, corner_panels(curves, config, "100 mVpp at 100 kHz"), "input CM (V)",
-             "THD (%)", inputs.info.short(), marker="o")
-        fields["figure_thd"] = figure_block(
-            path, output_folder, "THD against input CM at each corner",
-            f"THD of the differential output current at 0.3 V, VDD/2 and VDD-0.3 V input "
-            f"common mode, at each corner in both ranges, from {label}.")
-    if inputs.flags["gm_code"]:
-        curves = inputs.curves["gm_code"]
-        path = os.path.join(plots, "gm_code_corners.png")
-        draw(path, corner_panels(curves, config, "mid-supply CM"), "trim code", "gm (uS)",
-             inputs.info.short())
-        fields["figure_gm_code"] = figure_block(
-            path, output_folder, "gm against trim code at each corner",
-            f"gm against trim code at mid-supply input common mode, at each corner in both "
-            f"ranges, from {label}.")
+    for bench, name, note, xlabel, ylabel, marker, alt, caption in CURVES:
+        if not inputs.flags[bench]:
+            continue
+        path = os.path.join(plots, name)
+        draw(path, corner_panels(inputs.curves[bench], config, note), xlabel, ylabel,
+             inputs.info.short(), marker=marker)
+        fields[f"figure_{bench}"] = figure_block(path, output_folder, alt,
+                                                 f"{caption}, from {label}.")
     return fields
 
 

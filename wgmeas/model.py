@@ -32,13 +32,6 @@ OUTPUT_VALUES = ("i_vs_pos", "i_vs_neg", "i_id_pos", "i_id_neg", "ocm_idle",
 VALUE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
-
-
 def number_from(name, text):
     try:
         value = float(text)
@@ -47,26 +40,6 @@ def number_from(name, text):
     if not math.isfinite(value):
         raise table.DataError(f"{name} = {text} is not finite")
     return value
-
-
-def log_failure(log):
-    for line in log.splitlines():
-        stripped = line.strip()
-        lower = stripped.lower()
-        if stripped.startswith(("Error", "ERROR")) or "fatal" in lower:
-            return stripped
-        if lower.startswith("error") or "could not find" in lower:
-            return stripped
-    return None
-
-
-def absolute_include(line):
-    words = line.split()
-    if len(words) == 2 and words[0].lower() == ".include":
-        path = words[1].strip('"')
-        if not os.path.isabs(path):
-            return f'.include "{os.path.join(ROOT, path)}"'
-    return line
 
 
 def read_body(path):
@@ -92,7 +65,7 @@ class Bench:
         self.output_body = read_body(OUTPUT_BODY)
 
     def deck(self, title, body, cells, code, probes, control=()):
-        lines = [absolute_include(line) for line in body.splitlines()]
+        lines = [script.absolute_include(line, ROOT) for line in body.splitlines()]
         starts = [index for index, line in enumerate(lines)
                   if line.strip().lower() == ".control"]
         if len(starts) != 1:
@@ -122,25 +95,7 @@ class Bench:
                 os.remove(path)
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
             handle.write(text)
-        log_path = os.path.join(self.folder, f"{name}.log")
-        with open(log_path, "w") as log:
-            try:
-                result = subprocess.run(
-                    ["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                    stdout=log, stderr=subprocess.STDOUT,
-                    stdin=subprocess.DEVNULL,
-                    env={**os.environ, "OMP_NUM_THREADS": "1"})
-            except FileNotFoundError:
-                raise SimulationError(f"{name}: ngspice not found") from None
-        with open(log_path, errors="replace") as log:
-            text = log.read()
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited with status "
-                                  f"{result.returncode} (see {name}.log)")
-        failure = log_failure(text)
-        if failure:
-            raise SimulationError(f"{name}: ngspice reported '{failure}' "
-                                  f"(see {name}.log)")
+        text = script.run_ngspice(self.folder, name)
         for output in outputs:
             path = os.path.join(self.folder, output)
             if not os.path.exists(path):
@@ -278,14 +233,14 @@ def run():
     if len(sys.argv) != 1:
         raise SimulationError("usage: python3 -m wgmeas.model")
     folder = script.run_folder()
-    text = environment("SIGNOFF_RNG")
+    text = script.environment("SIGNOFF_RNG")
     if text not in ("0", "1"):
         raise SimulationError(f"SIGNOFF_RNG = {text} is neither 0 nor 1")
     rng = int(text)
-    vdd = number_from("SIGNOFF_VDD", environment("SIGNOFF_VDD"))
+    vdd = number_from("SIGNOFF_VDD", script.environment("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    bench = Bench(folder, environment("SIGNOFF_HEADER"),
-                  environment("SIGNOFF_NETLIST"), rng, vdd)
+    bench = Bench(folder, script.environment("SIGNOFF_HEADER"),
+                  script.environment("SIGNOFF_NETLIST"), rng, vdd)
 
     # transistors at the fit codes, their outputs, then the check code
     transistors = {code: bench.sweep(code, model=False) for code in FIT_CODES}

@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------
 import csv
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 from wgmeas import script, spectrum, table
-from wgmeas.model import ROOT, WRAPPER, absolute_include, log_failure, read_body
+from wgmeas.model import ROOT, WRAPPER, read_body
 from wgmeas.script import SimulationError
 
 LINEARITY_BODY = os.path.join(ROOT, "benches", "model", "linearity.sp")
@@ -31,7 +30,7 @@ def require(path, what):
 
 
 def simulate(folder, name, body, header, card, osdi):
-    lines = [absolute_include(line) for line in read_body(body).splitlines()]
+    lines = [script.absolute_include(line, ROOT) for line in read_body(body).splitlines()]
     starts = [index for index, line in enumerate(lines)
               if line.strip().lower() == ".control"]
     if len(starts) != 1:
@@ -47,21 +46,7 @@ def simulate(folder, name, body, header, card, osdi):
     ]) + "\n"
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL,
-                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except FileNotFoundError:
-            raise SimulationError(f"{name}: ngspice not found") from None
-    with open(log_path, errors="replace") as log:
-        failure = log_failure(log.read())
-    if result.returncode != 0 or failure:
-        raise SimulationError(f"{name}: ngspice failed "
-                              f"({failure or f'status {result.returncode}'}, "
-                              f"see {log_path})")
+    script.run_ngspice(folder, name)
 
 
 def fresh(path):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import math
 import os
+import subprocess
 import sys
 
 from wgmeas.table import DataError
@@ -22,6 +23,62 @@ def run_folder():
     return folder
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+# ------------------------------------------------------------------
+#  ngspice runs of the command benches
+# ------------------------------------------------------------------
+def log_failure(log):
+    """First line of an ngspice log that reports an error, else None."""
+    for line in log.splitlines():
+        stripped = line.strip()
+        lower = stripped.lower()
+        if lower.startswith("error") or "fatal" in lower or "could not find" in lower:
+            return stripped
+    return None
+
+
+def absolute_include(line, root):
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".include":
+        path = words[1].strip('"')
+        if not os.path.isabs(path):
+            return f'.include "{os.path.join(root, path)}"'
+    return line
+
+
+def run_ngspice(folder, name):
+    """Run NAME.sp in folder on one thread and return its log."""
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                stdout=log, stderr=subprocess.STDOUT,
+                stdin=subprocess.DEVNULL,
+                env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except FileNotFoundError:
+            raise SimulationError(f"{name}: ngspice not found") from None
+    with open(log_path, errors="replace") as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with status "
+                              f"{result.returncode} (see {log_path})")
+    failure = log_failure(text)
+    if failure:
+        raise SimulationError(f"{name}: ngspice reported '{failure}' "
+                              f"(see {log_path})")
+    return text
+
+
+# ------------------------------------------------------------------
+#  figures
+# ------------------------------------------------------------------
 def figure(name, value):
     value = float(value)
     if not math.isfinite(value):

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 
 from wgmeas import gm, script, table, trim_code
@@ -13,28 +12,13 @@ DV = 0.01
 VALUE = re.compile(r"\s*(i_pos_mid|i_neg_mid)\s*=\s*(\S+)\s*")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
-
-
 def range_setting():
-    text = environment("SIGNOFF_RNG")
+    text = script.environment("SIGNOFF_RNG")
     try:
         return trim_code.range_from_text(text)
     except trim_code.TrimError:
         raise SimulationError(f"SIGNOFF_RNG = {text} is neither 0 nor "
                               "1") from None
-
-
-def log_failure(log):
-    for line in log.splitlines():
-        stripped = line.strip()
-        if stripped.startswith(("Error", "ERROR")) or "fatal" in stripped.lower():
-            return stripped
-    return None
 
 
 def printed_values(log, run):
@@ -57,15 +41,6 @@ def printed_values(log, run):
         if name not in values:
             raise SimulationError(f"{run}: no value for {name} in {run}.log")
     return values["i_pos_mid"], values["i_neg_mid"]
-
-
-def absolute_include(line):
-    words = line.split()
-    if len(words) == 2 and words[0].lower() == ".include":
-        path = words[1].strip('"')
-        if not os.path.isabs(path):
-            return f'.include "{os.path.abspath(path)}"'
-    return line
 
 
 # ------------------------------------------------------------------
@@ -91,7 +66,7 @@ class Bench:
 
         # The runs sit in the bench's own folder, so the body's includes
         # are resolved against the project root, where the command starts.
-        lines = [absolute_include(line) for line in lines]
+        lines = [script.absolute_include(line, os.getcwd()) for line in lines]
         return "\n".join([
             f"* woodgrain trim {'sweep' if sweep else 'measurement'}, code {code}",
             f'.include "{self.header}"',
@@ -109,25 +84,7 @@ class Bench:
         with open(os.path.join(self.folder, f"{run}.sp"), "w") as handle:
             handle.write(self.deck(code, sweep))
 
-        with open(os.path.join(self.folder, f"{run}.log"), "w") as log:
-            try:
-                result = subprocess.run(
-                    ["ngspice", "-b", f"{run}.sp"], cwd=self.folder,
-                    stdout=log, stderr=subprocess.STDOUT,
-                    stdin=subprocess.DEVNULL,
-                    env={**os.environ, "OMP_NUM_THREADS": "1"})
-            except FileNotFoundError:
-                raise SimulationError(f"{run}: ngspice not found") from None
-        with open(os.path.join(self.folder, f"{run}.log"),
-                  errors="replace") as log:
-            text = log.read()
-        if result.returncode != 0:
-            raise SimulationError(f"{run}: ngspice exited with status "
-                                  f"{result.returncode} (see {run}.log)")
-        failure = log_failure(text)
-        if failure:
-            raise SimulationError(f"{run}: ngspice reported '{failure}' "
-                                  f"(see {run}.log)")
+        text = script.run_ngspice(self.folder, run)
         i_pos, i_neg = printed_values(text, run)
 
         if sweep:
@@ -174,8 +131,8 @@ def run():
         body = handle.read()
     folder = script.run_folder()
     rng = range_setting()
-    bench = Bench(folder, environment("SIGNOFF_HEADER"),
-                  environment("SIGNOFF_NETLIST"), body)
+    bench = Bench(folder, script.environment("SIGNOFF_HEADER"),
+                  script.environment("SIGNOFF_NETLIST"), body)
 
     # The procedure sees the range and the code-16 gm, nothing of the corner.
     centre = bench.measure(trim_code.CENTRE)
