@@ -65,21 +65,13 @@ class Bench:
         self.output_body = read_body(OUTPUT_BODY)
 
     def deck(self, title, body, cells, code, probes, control=()):
-        lines = [script.absolute_include(line, ROOT) for line in body.splitlines()]
-        starts = [index for index, line in enumerate(lines)
-                  if line.strip().lower() == ".control"]
-        if len(starts) != 1:
-            raise SimulationError(f"{title}: the deck body needs exactly one "
-                                  ".control section")
-        lines[starts[0] + 1:starts[0] + 1] = list(control)
-        return "\n".join([
-            f"* {title}",
-            f'.include "{self.header}"',
-            *cells,
-            f".param code={code}",
-            f".param probes={int(probes)}",
-            *lines,
-        ]) + "\n"
+        return script.assemble_deck(
+            title, body, ROOT,
+            [f'.include "{self.header}"',
+             *cells,
+             f".param code={code}",
+             f".param probes={int(probes)}"],
+            control)
 
     def transistor_cells(self):
         return [f'.include "{self.netlist}"', f'.include "{TOP_LEVELS}"']

@@ -30,20 +30,13 @@ def require(path, what):
 
 
 def simulate(folder, name, body, header, card, osdi):
-    lines = [script.absolute_include(line, ROOT) for line in read_body(body).splitlines()]
-    starts = [index for index, line in enumerate(lines)
-              if line.strip().lower() == ".control"]
-    if len(starts) != 1:
-        raise SimulationError(f"{body}: needs exactly one .control section")
-    lines.insert(starts[0] + 1, f"pre_osdi {osdi}")
-    text = "\n".join([
-        f"* woodgrain model record, {name}",
-        f'.include "{header}"',
-        f'.include "{card}"',
-        f'.include "{WRAPPER}"',
-        f".param code={MID_CODE}",
-        *lines,
-    ]) + "\n"
+    text = script.assemble_deck(
+        f"woodgrain model record, {name}", read_body(body), ROOT,
+        [f'.include "{header}"',
+         f'.include "{card}"',
+         f'.include "{WRAPPER}"',
+         f".param code={MID_CODE}"],
+        [f"pre_osdi {osdi}"])
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     script.run_ngspice(folder, name)

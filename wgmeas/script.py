@@ -52,6 +52,18 @@ def absolute_include(line, root):
     return line
 
 
+def assemble_deck(title, body, root, preamble, control):
+    """Title, preamble lines, then the body with control lines after .control."""
+    lines = [absolute_include(line, root) for line in body.splitlines()]
+    starts = [index for index, line in enumerate(lines)
+              if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise SimulationError(f"{title}: the deck body needs exactly one "
+                              ".control section")
+    lines[starts[0] + 1:starts[0] + 1] = list(control)
+    return "\n".join([f"* {title}", *preamble, *lines]) + "\n"
+
+
 def run_ngspice(folder, name):
     """Run NAME.sp in folder on one thread and return its log."""
     log_path = os.path.join(folder, f"{name}.log")

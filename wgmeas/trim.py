@@ -55,26 +55,16 @@ class Bench:
         self.body = body
 
     def deck(self, code, sweep):
-        lines = self.body.splitlines()
-        controls = [index for index, line in enumerate(lines)
-                    if line.strip().lower() == ".control"]
-        if not controls:
-            raise SimulationError("trim body has no .control section")
-
-        # one thread per run
-        lines.insert(controls[0] + 1, "set num_threads=1")
-
         # The runs sit in the bench's own folder, so the body's includes
         # are resolved against the project root, where the command starts.
-        lines = [script.absolute_include(line, os.getcwd()) for line in lines]
-        return "\n".join([
-            f"* woodgrain trim {'sweep' if sweep else 'measurement'}, code {code}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f".param code={code}",
-            f".param sweep={int(sweep)}",
-            *lines,
-        ]) + "\n"
+        return script.assemble_deck(
+            f"woodgrain trim {'sweep' if sweep else 'measurement'}, code {code}",
+            self.body, os.getcwd(),
+            [f'.include "{self.header}"',
+             f'.include "{self.netlist}"',
+             f".param code={code}",
+             f".param sweep={int(sweep)}"],
+            ["set num_threads=1"])
 
     def simulate(self, code, sweep=False):
         run = f"trim_c{code}_sweep" if sweep else f"trim_c{code}"
