@@ -20,7 +20,7 @@ XMY0   SY    SY    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
 
 * output diode
 XMX1   XD    SX    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2
-XMX2   CMO   CMO   XD    XD   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2    $ level shift, so XMX1's impact-ionisation current stays out of CMO at 3.6 V
+XMX2   CMO   CMO   XD    XD   sky130_fd_pr__pfet_g5v0d10v5 W=2    L=2    $ level shift: XMX1 sees about 1.3 V at 3.6 V, not 2.75 V, so little impact-ionisation current
 XMO    CMO   CMO   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=2    $ low-impedance CMO, no second slow pole
 
 * ------------------------------------------------------------------

@@ -230,7 +230,7 @@ lab=XD}
 N 540 1020 660 1020 {}
 C {devices/lab_pin.sym} 660 1020 0 1 {name=l44
 lab=XD}
-T {level shift, so XMX1's impact-ionisation current stays out of CMO at 3.6 V} 480 1090 0 0 0.25 0.25 {}
+T {level shift: XMX1 sees about 1.3 V at 3.6 V, not 2.75 V, so little impact-ionisation current} 480 1090 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1020 0 0 {name=MO
 W=4
 L=2
