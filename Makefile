@@ -80,6 +80,28 @@ mismatch: netlists layout
 	$(PYTHON) tools/sim_status.py gm_cm $$out $$status --config $(CONFIG)
 
 # ------------------------------------------------------------------
+#  mismatch yield record, outside CI
+# ------------------------------------------------------------------
+# gm_cm at tt in YIELD_SAMPLES mismatch samples of each range, summed up
+# per range against the limit of gm_flat_mismatch. --seed 1 draws the
+# seeds 10001 to 10000 + YIELD_SAMPLES, apart from the seeds 1 to 20 of
+# the sign-off's samples. A sample over the limit makes signoff sim exit
+# with 1, so sim_status.py tells that from a bench that did not run.
+YIELD_SAMPLES ?= 200
+YIELD_DIR     ?= build/mismatch-yield
+
+.PHONY: mismatch-yield
+mismatch-yield: netlists layout
+	@mkdir -p $(YIELD_DIR)
+	@rm -f $(YIELD_DIR)/summary.csv
+	@out=$(YIELD_DIR)/gm_cm; \
+	if $(SIGNOFF) sim $(CONFIG) gm_cm --corner tt --samples $(YIELD_SAMPLES) --seed 1 \
+	     -j $(CORES) --out $$out; then status=0; else status=$$?; fi; \
+	$(PYTHON) tools/sim_status.py gm_cm $$out $$status --config $(CONFIG)
+	$(PYTHON) -m wgmeas.yield_summary $(YIELD_DIR)/gm_cm --config $(CONFIG) \
+	  --row gm_flat_mismatch --samples $(YIELD_SAMPLES) -o $(YIELD_DIR)/summary.csv
+
+# ------------------------------------------------------------------
 #  trim map
 # ------------------------------------------------------------------
 # gm_code at tt in both ranges, then the committed map of the trim

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------
 * Needs .param rng, code and the supply node vdd. Every pin is driven
 * through 1 kOhm, and static pins follow the supply so that a ramped
-* supply ramps them too.
+* supply ramps them too. IREF and the next cell's IREF come from a PMOS
+* mirror on vdd, so the reference never rises above a ramped supply.
 
 * range and trim pins
 Erng   rngs  0  vdd 0  {rng}
@@ -23,14 +24,23 @@ Rt0    t0s   t0     1k
 Evcm   vcms  0  vdd 0  0.5
 Rvcm   vcms  vcm    1k
 
-* reference current, 10 uA with 10 MOhm
-Iref   vdd   iref   10u
-Rref   vdd   iref   10Meg
+* reference current, 10 uA through a PMOS mirror
+* With lateref = 1 the bench current starts at 5 us, with a 10 ns edge.
+* Rmd holds the diode's drain 0.56 V above its gate, near the IREF pins
+* (about 2.2 V) where the drains of the outputs sit. The ratio then stays
+* within 0.71 % at every corner, against 1.38 % at ss_cold without Rmd.
+.param lateref=0
+Iref   pref    0      pwl(0 {10u - 10u*lateref} 5u {10u - 10u*lateref} 5.01u 10u)
+Rmd    pdiode  pref   56k
+XMREFD pdiode  pref   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 L=10 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+XMREF  iref    pref   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 L=10 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+XMREFN irefn   pref   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 L=10 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 * loads: 2 pF MIM and the next cell on each output
 XCLP   outp  0  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 XCLN   outn  0  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 XNEXT  vdd 0 outp outn nextp nextn vcm irefn range t4 t3 t2 t1 t0  woodgrain
-Irefn  vdd   irefn  10u
-Rrefn  vdd   irefn  10Meg
 Rnext  nextp nextn  1k

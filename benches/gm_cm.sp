@@ -60,6 +60,7 @@ foreach index 0 1 2 3 4
 end
 echo "tail currents 0 to 4 at CM 0.1 V, 1.0 V, VDD/2, 2.2 V, VDD-0.1 V"
 
+let one_cm = 1
 let sample_start = 0
 let isample = i(vsense)
 .include benches/cm_samples.inc

@@ -56,6 +56,7 @@ tran 10n $&tstop 0 10n
 * Differential drain current, the part that the fold stage turns into
 * I_OUTP - I_OUTN. More current into DNP and less out of DPP both raise it.
 let isample = i(vdnn) - i(vdnp) + i(vdpn) - i(vdpp)
+let one_cm = 1
 let sample_start = 0
 .include benches/cm_samples.inc
 wrdata input_gm.dat vcm i_pos i_neg

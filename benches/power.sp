@@ -21,14 +21,14 @@ Vsense outp  outn  0
 
 .control
 set num_threads=1
-save i(vmeas) iref
+save i(vmeas) @m.xmref.msky130_fd_pr__pfet_g5v0d10v5[id]
 
-* IREF and its 10 MOhm count as supply current
+* IREF, from the fixture's mirror, counts as supply current
 foreach frac 0 0.5 1
   let cmnow = 0.3 + $frac*(vdd - 0.6)
   alter Vcm dc = $&cmnow
   tran 50n 10u 0 50n
-  let isup = i(vmeas) + 10u + (vdd - v(iref))/10meg
+  let isup = i(vmeas) + abs(@m.xmref.msky130_fd_pr__pfet_g5v0d10v5[id])
   meas tran iavg avg isup from=5u to=10u
   let p_mw = 1e3*vdd*iavg
   echo "p_mw = $&p_mw"

@@ -4,27 +4,22 @@
 .include benches/fixture.spice
 .param rng=1 code=16
 .param cmstart=0
-.param opmode=0 vidop=5m lateref=0
+.param opmode=0 cmop=0 vidop=5m
 .csparam vdd={vdd}
 .csparam rng={rng}
 
 * Supply ramps in 1 us. With opmode = 1 the sources start at their
-* settled values, for operating points at VDD-0.3 V. The input CM starts at cmstart (a share of
-* VDD), moves to VDD/2 at 10 us and to VDD-0.3 V at 20 us. The
-* differential input steps +5 mV, -5 mV at each CM for gm.
+* settled values, with the input CM at cmop, for operating points. The
+* input CM starts at cmstart (a share of VDD), moves to VDD/2 at 10 us
+* and to VDD-0.3 V at 20 us. The differential input steps +5 mV, -5 mV
+* at each CM for gm.
 Vdd    vdd   0     pwl(0 {opmode*vdd} 1u {vdd})
-Vcm    cms   0     pwl(0 {opmode*(vdd-0.3)} 1u {cmstart*vdd} 10u {cmstart*vdd} 10.1u {vdd/2} 20u {vdd/2} 20.1u {vdd-0.3})
+Vcm    cms   0     pwl(0 {opmode*cmop} 1u {cmstart*vdd} 10u {cmstart*vdd} 10.1u {vdd/2} 20u {vdd/2} 20.1u {vdd-0.3})
 Vid    vid   0     pwl(0 {opmode*vidop} 1u 0 13u 0 13.01u 5m 16u 5m 16.01u -5m 19u -5m 19.01u 0 23u 0 23.01u 5m 26u 5m 26.01u -5m 29u -5m)
 Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
 Rp     inps  inp   1k
 Rn     inns  inn   1k
-
-* With lateref = 1 a bench switch holds the IREF pin at 0 V for 5 us,
-* so the reference reaches the cell after the supply.
-Vlate  late  0     pwl(0 {lateref} 5u {lateref} 5.01u 0)
-Slate  iref  0     late 0  swlate
-.model swlate sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 XDUT   vdd 0 inp inn outp outn vcm iref range t4 t3 t2 t1 t0  woodgrain
 Vsense outp  outn  0
@@ -39,21 +34,61 @@ Vsense outp  outn  0
 set num_threads=1
 save i(vsense) outp vcm
 
+* The supply is kept as a number, because after a transient the name vdd
+* reads the node's waveform.
+set supply = "$&vdd"
+
 * Power-up at VDD/2 first, the reference of gm at VDD/2, then at
-* each rail, then (run 2) at VDD with IREF arriving 5 us after the
-* supply.
+* each rail, then (run 2) at VDD with the fixture's bench reference
+* current starting 5 us after the supply. Settling is searched from
+* tstart, the ramp end or the arrival of IREF. settle_us counts from the
+* start of the ramp and late_settle_us from the arrival of IREF.
 foreach run 0.5 0 1 2
   if $run = 2
-    alterparam cmstart = 1
-    alterparam lateref = 1
+    set share = 1
+    set tstart = 5u
   else
-    alterparam cmstart = $run
+    set share = $run
+    set tstart = 1u
+  end
+
+  * final output CM, operating point at the run's input CM
+  let cmnow = $share*$supply
+  alterparam cmstart = $share
+  alterparam cmop = $&cmnow
+  alterparam opmode = 1
+  alterparam vidop = 0
+  alterparam lateref = 0
+  reset
+  op
+  let ocm_now = v(outp)
+  set ocm_final = "$&ocm_now"
+
+  * power-up
+  alterparam opmode = 0
+  alterparam vidop = 5m
+  if $run = 2
+    alterparam lateref = 1
   end
   reset
   tran 50n 30u 0 50n uic
-  meas tran ocm_final avg v(outp) from=9u to=10u
-  let err = abs(v(outp) - ocm_final) - 0.01*ocm_final
-  meas tran t_out when err=0 cross=last from=0 to=9.9u
+
+  * Settling ends where the output last enters the 1 % band between
+  * tstart and 10 us, where the input CM moves, or at tstart when it never
+  * leaves the band. entering holds every sample before the last one
+  * outside at 1, so its only fall is that entry. An output still outside
+  * at 10 us gives no fall, and the failed measure fails the run.
+  let err = abs(v(outp) - $ocm_final) - 0.01*$ocm_final
+  let outside = time*(err gt 0)
+  meas tran t_outside max outside from=$tstart to=10u
+  if t_outside > 0
+    let entering = err + (time lt t_outside)*(1 - err)
+    meas tran t_entry when entering=0 fall=1 from=0 to=10u
+    let t_settled = t_entry
+  else
+    let t_settled = $tstart
+  end
+
   meas tran ip_mid avg i(vsense) from=15u to=16u
   meas tran in_mid avg i(vsense) from=18u to=19u
   meas tran ip_top avg i(vsense) from=25u to=26u
@@ -62,7 +97,6 @@ foreach run 0.5 0 1 2
   meas tran ocm_end avg v(outp) from=28u to=29u
   let gm_mid = 2*(ip_mid - in_mid)/10m
   let gm_top = 2*(ip_top - in_top)/10m
-  let settle = 1e6*t_out
   let ocm_off = 1e3*abs(ocm_end - vcm_end)
   echo "ocm_vcm_mv = $&ocm_off"
   if $run = 0.5
@@ -70,10 +104,13 @@ foreach run 0.5 0 1 2
   else
     let dev = 100*abs(gm_mid/$gm_ref - 1)
     if $run = 2
+      let late_settle = 1e6*(t_settled - 5u)
+      echo "late_settle_us = $&late_settle"
       echo "late_gm_dev_pct = $&dev"
       set gm_top_late = "$&gm_top"
       set ocm_late = "$&ocm_end"
     else
+      let settle = 1e6*t_settled
       echo "settle_us = $&settle"
       echo "gm_dev_pct = $&dev"
     end
@@ -89,6 +126,8 @@ foreach run 0.5 0 1 2
 end
 
 * operating point at VDD-0.3 V, the reference near the top
+let cmtop = $supply - 0.3
+alterparam cmop = $&cmtop
 alterparam lateref = 0
 alterparam opmode = 1
 alterparam vidop = 5m

@@ -11,11 +11,13 @@
 .csparam vdd={vdd}
 .csparam sweep={sweep}
 
-* The CM is held at VDD/2 for 2 us, then ramped from 0.1 V at 50 mV/us
-* while the differential input toggles +/-5 mV every 0.5 us (a DC sweep
-* needs gmin stepping at every point under the simulator's HSPICE mode).
+* The CM is held at VDD/2 for 2 us, then at 0.1 V until 4 us and ramped
+* at 50 mV/us while the differential input toggles +/-5 mV every 0.5 us
+* (a DC sweep needs gmin stepping at every point under the simulator's
+* HSPICE mode). The first sample pair of the sweep (3.48 and 3.98 us)
+* lies on the flat part, as in the gm_cm deck.
 Vdd    vdd   0     {vdd}
-Vcm    cms   0     pwl(0 {vdd/2} 2u {vdd/2} 2.01u 0.1 3.5u 0.1 {3.5u + (vdd-0.2)/50k} {vdd-0.1})
+Vcm    cms   0     pwl(0 {vdd/2} 2u {vdd/2} 2.01u 0.1 4u 0.1 {4u + (vdd-0.2)/50k} {vdd-0.1})
 Vid    vid   0     pulse(5m -5m 0.49u 10n 10n 0.49u 1u)
 Ep     inps  cms   vid 0  0.5
 En     inns  cms   vid 0  -0.5
@@ -48,7 +50,8 @@ echo "i_neg_mid = $&inmid"
 
 * CM sweep from 3 us
 if sweep > 0
-  let sample_start = 3u
+  let one_cm = 1
+let sample_start = 3u
   let isample = i(vsense)
 .include benches/cm_samples.inc
   wrdata gm_sweep.dat vcm i_pos i_neg

@@ -61,7 +61,7 @@ XMPCMFB1   CMFBP   PCMFB   VDD     VDD    sky130_fd_pr__pfet_g5v0d10v5 W=10   L=
 XMPCCMFB   ICMFB   PCAS    CMFBP   CMFBP  sky130_fd_pr__pfet_g5v0d10v5 W=100  L=1
 
 * DAC reference, N0 + 16 units
-XMUNIT0    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10  $ 40.8 nA a unit, small gates so the DAC is up within 1 us of the supply
+XMUNIT0    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10  $ 39.1 nA a unit, small gates so the DAC is up within 1 us of the supply
 XMUNIT1    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT2    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT3    NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
@@ -107,11 +107,13 @@ XMUNIT42   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=
 XMUNIT43   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT44   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMUNIT45   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT46   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMUNIT47   NUNIT   NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 
 * tail cascode
 XMCTAIL    ITAIL   IREF    SUM     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=3    L=2   $ reference cascode density at code 16
 
-* always-on units, N0 = 30 so that a code step stays under 2 % of gm
+* always-on units, N0 = 32 so that a code step stays under 2 % of gm
 XMON0      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON1      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON2      SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
@@ -142,6 +144,8 @@ XMON26     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=
 XMON27     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON28     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 XMON29     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON30     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
+XMON31     SUM     NUNIT   VSS     VSS    sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=10
 
 * bit 0 units
 XMSW0      SUM     SW0     DAC0    VSS    sky130_fd_pr__nfet_g5v0d10v5 W=1    L=0.5

@@ -58,7 +58,7 @@ the trim procedure picks.
    * - Temperature
      - {{ temperature }}
    * - IREF
-     - 10 uA into the pin from a source in parallel with 10 MOhm
+     - 10 uA into the pin from a PMOS mirror on VDD, fed by a 10 uA bench source
    * - VCM
      - VDD/2
    * - Input common mode

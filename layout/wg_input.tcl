@@ -11,24 +11,26 @@ set out_dir        build/layout
 #  device sizes
 # ------------------------------------------------------------------
 # W and L are the schematic's. A device is drawn as parts (separate
-# instances that LVS merges in parallel) of nf fingers each.
-#                type  W     L     parts nf
+# instances that LVS merges in parallel) of nf fingers each. heads 1
+# draws the gate contacts on one side only, the side of the gate's line.
+#                type  W     L     parts nf    heads
 set sizes {
     pair_p     {pfet  14    4     2     2}
     pair_n     {nfet  5.2   4     2     1}
     tail_p     {pfet  16    4     1     1}
     ref_p      {pfet  16    4     1     1}
-    replica_p  {pfet  16    4     1     1}
-    feedback_p {pfet  6     1.5   1     1}
-    tail_n     {nfet  4     2     1     1}
-    copy_n     {nfet  4     2     1     1}
-    loop_nl_n  {nfet  4     1     1     1}
-    clamp_n    {nfet  8     4     1     1}
+    clamp_ref  {pfet  17    4     1     1}
+    replica_p  {pfet  8     4     1     1}
+    feedback_p {pfet  8     4     1     1     1}
+    loop_p     {pfet  1.6   7.2   1     1     1}
+    loop_nl    {pfet  2     7.2   1     1     1}
+    tail_n     {nfet  2     4     1     1     1}
+    diode_n    {nfet  2     4     1     1     1}
+    loop_nl_n  {nfet  2     6     1     1     1}
+    clamp_n    {nfet  8     4     1     1     1}
     sink_n     {nfet  16    4     2     1}
     loop_n     {nfet  1.6   16    1     1}
-    loop_rp    {nfet  1.36  16    1     1}
-    loop_p     {pfet  1.6   7.2   1     1}
-    loop_nl    {pfet  1.81  7.2   1     1}
+    loop_rp    {nfet  1.5   16    1     1}
     switch_p   {pfet  1     0.5   1     1}
     switch_n   {nfet  1     0.5   1     1}
     detect_p   {pfet  1     1     1     1}
@@ -61,7 +63,6 @@ set dnw_tap_offset 1.10      ;# ring to deep n-well ring, diff/tap.20 asks 0.76 
 set dnw_skirt      0.60
 set dnw_to_nwell   4.55      ;# nwell.7 asks 4.5 um from dnwell to any other n-well
 set dnw_to_ring    1.00      ;# deep n-well ring n-well to an N ring outside
-set lane_count     11        ;# long m3 straps between the arrays and the loop block
 
 # ------------------------------------------------------------------
 #  units and numbers
@@ -135,31 +136,58 @@ proc size_of {key} {
     if {![dict exists $sizes $key]} {
         error "no size $key"
     }
-    lassign [dict get $sizes $key] type width length parts nf
+    lassign [dict get $sizes $key] type width length parts nf heads
+    if {$heads eq ""} {
+        set heads 2
+    }
     set finger [expr {double($width) / $parts / $nf}]
     set params [list w [grid $finger] l $length nf $nf]
     if {$type eq "nfet"} {
         set params [concat $params $nfet_extra]
     }
     return [dict create type sky130_fd_pr__${type}_g5v0d10v5 params $params parts $parts \
-                        nf $nf finger $finger]
+                        nf $nf finger $finger heads $heads]
+}
+
+# The generator names a cell by a 30-bit hash of its parameters and draws
+# into an existing cell of that name, so two sizes that hash alike would
+# share one merged cell. Every generated cell is checked against the
+# parameters it was first made with.
+proc generated {name params} {
+    global generated_cells
+    set def [instance list celldef $name]
+    if {[info exists generated_cells($def)] && $generated_cells($def) ne $params} {
+        error "$def is generated for both {$generated_cells($def)} and {$params}"
+    }
+    set generated_cells($def) $params
 }
 
 # Geometry of a generated device, measured once on a copy in a scratch
 # cell: gx and gy (guard ring centre lines, the cell's FIXED_BBOX), ex
 # (width of the bounding box, n-well included), pitch (source/drain contact
-# pitch) and gate_y (offset of the gate contact rows from the device centre).
-proc measure {key} {
+# pitch), gate_y (offset of the gate contact rows from the device centre)
+# and strip_y (offset of the source and drain strips, which move off the
+# centre when the gate has contacts on one side only). side 1 or -1 keeps
+# only the top or bottom contacts.
+proc measure {key {side 0}} {
     global cell_name geometry
-    if {[info exists geometry($key)]} {
-        return $geometry($key)
+    set name [expr {$side == 0 ? $key : "$key,$side"}]
+    if {[info exists geometry($name)]} {
+        return $geometry($name)
     }
     set size    [size_of $key]
     set contact [dict get $sky130::ruleset contact_size]
+    set params  [dict get $size params]
+    if {$side > 0} {
+        lappend params botc 0
+    } elseif {$side < 0} {
+        lappend params topc 0
+    }
 
     load ${cell_name}_scratch
     box values 0 0 0 0
-    magic::gencell sky130::[dict get $size type] probe {*}[dict get $size params] guard 1
+    magic::gencell sky130::[dict get $size type] probe {*}$params guard 1
+    generated probe [concat $params guard 1]
     set def    [instance list celldef probe]
     set ring   [instance list abutment probe]
     select cell probe
@@ -170,7 +198,7 @@ proc measure {key} {
     select top cell
     box values -1000um -1000um 1000um 1000um
     select area pc
-    set gate_top [lindex [select bbox] 3]
+    set pc [select bbox]
     select clear
     select area mvndc
     select more area mvpdc
@@ -178,26 +206,34 @@ proc measure {key} {
     select clear
     load $cell_name
 
+    if {$side == 0} {
+        set gate_y [expr {[lindex $pc 3] - $contact / 2.0}]
+    } else {
+        set gate_y [expr {abs([lindex $pc 1] + [lindex $pc 3]) / 2.0}]
+    }
     set nf [dict get $size nf]
-    set geometry($key) [dict merge $size [dict create \
+    set geometry($name) [dict merge $size [dict create \
+        params $params side $side \
         gx [expr {[lindex $ring 2] - [lindex $ring 0]}] \
         gy [expr {[lindex $ring 3] - [lindex $ring 1]}] \
         ex [expr {[lindex $extent 2] - [lindex $extent 0]}] \
         pitch [expr {([lindex $sd 2] - [lindex $sd 0] - $contact) / $nf}] \
-        gate_y [expr {$gate_top - $contact / 2.0}]]]
-    return $geometry($key)
+        gate_y $gate_y \
+        strip_y [expr {([lindex $sd 1] + [lindex $sd 3]) / 2.0}]]]
+    return $geometry($name)
 }
 
 # Place a generated device, with m1 on both ring sides, centred at (cx, cy).
 # flip = -1 mirrors it left to right, so that contact 0 (a drain) lies east.
-proc device {name key cx cy flip} {
+proc device {name key cx cy flip {side 0}} {
     global devices
-    set geometry [measure $key]
+    set geometry [measure $key $side]
     set left   [grid [expr {$cx - [dict get $geometry gx] / 2.0}]]
     set bottom [grid [expr {$cy - [dict get $geometry gy] / 2.0}]]
     box values [um $left] [um $bottom] [um $left] [um $bottom]
-    magic::gencell sky130::[dict get $geometry type] $name \
-        {*}[dict get $geometry params] guard 1 viagl 100 viagr 100
+    set params [concat [dict get $geometry params] guard 1 viagl 100 viagr 100]
+    magic::gencell sky130::[dict get $geometry type] $name {*}$params
+    generated $name $params
     if {$flip < 0} {
         select cell $name
         sideways
@@ -231,6 +267,9 @@ proc finger_x {name j} {
 proc gate_y {name side} {
     global devices
     set d $devices($name)
+    if {[dict get $d side] * $side < 0} {
+        error "$name has no gate contacts on side $side"
+    }
     return [grid [expr {[dict get $d cy] + $side * [dict get $d gate_y]}]]
 }
 
@@ -240,13 +279,13 @@ proc ring_x {name side} {
     return [grid [expr {[dict get $d cx] + $side * [dict get $d gx] / 2.0}]]
 }
 
-# m1 from the top gate contacts down a source or drain strip: a dummy's
+# m1 from the gate contacts along a source or drain strip: a dummy's
 # gate to its source, or a diode's gate to its drain.
 proc gate_to_strip {name k} {
     global devices m1_width
     set d $devices($name)
     set nf [dict get $d nf]
-    set yg [gate_y $name 1]
+    set yg [gate_y $name [expr {[dict get $d side] < 0 ? -1 : 1}]]
     set xs [contact_x $name $k]
     set ends [list $xs [finger_x $name 0] [finger_x $name [expr {$nf - 1}]]]
     path metal1 $m1_width [list [tcl::mathfunc::min {*}$ends] $yg [tcl::mathfunc::max {*}$ends] $yg]
@@ -271,9 +310,9 @@ proc segment {row net y x} {
 
 # A via1 onto a net's track, with the check that the strip under it holds
 # the via's m1.
-proc terminal {row net x y reach} {
+proc terminal {row net x y reach {strip_y 0}} {
     global rows
-    set offset [expr {abs($y - [dict get $rows($row) y])}]
+    set offset [expr {abs($y - [dict get $rows($row) y] - $strip_y)}]
     if {$offset + 0.18 > $reach + 0.001} {
         error "$row: track of $net at [grid $offset] um from the centre leaves the strip ($reach um)"
     }
@@ -301,31 +340,51 @@ proc ring_track {row} {
     return [track_of $row [dict get $r body]]
 }
 
-# A row places its slots from x0 to the east, centred on y, with abutting
-# rings. tracks gives each source, drain and body net its m2 track in
+# A row places its slots from x0 to the east, centred on y. Rings of one
+# height abut, and a slot of another height keeps row_gap from its
+# neighbour. tracks gives each source, drain and body net its m2 track in
 # pitches from the centre, gates each gate net its contact row (1 top,
-# -1 bottom). A slot is {DEVICE SIZE DRAIN GATE SOURCE ?FLIP?}, or
-# {- SIZE} for a dummy, which has every terminal on the body.
+# -1 bottom), drawn as one line at the outermost contacts. A slot is
+# {DEVICE SIZE DRAIN GATE SOURCE ?FLIP?}, or {- SIZE} for a dummy, which
+# has every terminal on the body.
 proc row {name x0 y body tracks gates slots} {
-    global rows placed nets
+    global rows placed nets row_gap track_width
     set rows($name) [dict create y $y tracks $tracks gates $gates body $body rings {} x0 $x0]
     set x $x0
     set index 0
-    set height {}
+    set previous {}
+    set gate_off 0.0
+    set dummy_side [expr {[llength $gates] && [lsearch -exact [dict values $gates] 1] < 0 ? -1 : 1}]
+    set sides {}
     foreach slot $slots {
+        lassign $slot dev key drain gate
+        set side 0
+        if {[dict get [size_of $key] heads] == 1} {
+            if {$dev eq "-" || ![dict exists $gates $gate]} {
+                set side $dummy_side
+            } else {
+                set side [dict get $gates $gate]
+            }
+        }
+        lappend sides $side
+        set gate_off [expr {max($gate_off, [dict get [measure $key $side] gate_y])}]
+    }
+    dict set rows($name) gate_off $gate_off
+    foreach slot $slots side $sides {
         lassign $slot dev key drain gate source flip
         if {$flip eq ""} {
             set flip 1
         }
-        set geometry [measure $key]
+        set geometry [measure $key $side]
         set gx [dict get $geometry gx]
-        if {$height eq ""} {
-            set height [dict get $geometry gy]
-            dict set rows($name) gy $height
-            dict set rows($name) gate_off [dict get $geometry gate_y]
-        } elseif {abs($height - [dict get $geometry gy]) > 0.003} {
-            error "$name: $key is [dict get $geometry gy] um high, the row $height um"
+        set gy [dict get $geometry gy]
+        if {$previous eq ""} {
+            dict set rows($name) gy $gy
+        } elseif {abs($gy - $previous) > 0.003} {
+            set x [expr {$x + $row_gap}]
         }
+        dict set rows($name) gy [expr {max([dict get $rows($name) gy], $gy)}]
+        set previous $gy
         set cx [expr {$x + $gx / 2.0}]
         if {$dev eq "-"} {
             set inst ${name}_dummy$index
@@ -337,30 +396,38 @@ proc row {name x0 y body tracks gates slots} {
             set nets($dev) [list $key $drain $gate $source]
             set inst [expr {[dict get $geometry parts] > 1 ? "${dev}_$placed($dev)" : $dev}]
         }
-        device $inst $key $cx $y $flip
+        device $inst $key $cx $y $flip $side
         set reach [expr {[dict get $geometry finger] / 2.0}]
+        set strip_y [dict get $geometry strip_y]
         set nf [dict get $geometry nf]
 
         if {$dev eq "-"} {
             for {set k 0} {$k <= $nf} {incr k} {
-                terminal $name $body [contact_x $inst $k] [track_of $name $body] $reach
+                terminal $name $body [contact_x $inst $k] [track_of $name $body] $reach $strip_y
             }
             gate_to_strip $inst 1
         } else {
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [expr {$k % 2 ? $source : $drain}]
                 if {$net eq $gate && ![dict exists $tracks $net]} continue
-                terminal $name $net [contact_x $inst $k] [track_of $name $net] $reach
+                terminal $name $net [contact_x $inst $k] [track_of $name $net] $reach $strip_y
             }
             if {$drain eq $gate} {
                 gate_to_strip $inst 0
             }
             if {[dict exists $gates $gate]} {
                 set side [dict get $gates $gate]
+                set y_line [grid [expr {$y + $side * [dict get $rows($name) gate_off]}]]
                 for {set j 0} {$j < $nf} {incr j} {
                     set xg [finger_x $inst $j]
-                    via1 $xg [gate_y $inst $side] x
-                    segment $name $gate [gate_y $inst $side] $xg
+                    set yg [gate_y $inst $side]
+                    via1 $xg $yg x
+                    # A device of another height reaches the row's gate line by an m2
+                    # jog as wide as a via2 pad, which leaves no notch between pads.
+                    if {abs($yg - $y_line) > 0.003} {
+                        path metal2 0.37 [list $xg $yg $xg $y_line]
+                    }
+                    segment $name $gate $y_line $xg
                 }
             } elseif {$drain ne $gate} {
                 error "$name: no gate row for $gate of $dev"
@@ -379,6 +446,22 @@ proc row {name x0 y body tracks gates slots} {
         incr index
     }
     dict set rows($name) x1 $x
+}
+
+proc row_width {slots} {
+    global row_gap
+    set width 0.0
+    set previous {}
+    foreach slot $slots {
+        set geometry [measure [lindex $slot 1]]
+        set gy [dict get $geometry gy]
+        if {$previous ne "" && abs($gy - $previous) > 0.003} {
+            set width [expr {$width + $row_gap}]
+        }
+        set width [expr {$width + [dict get $geometry gx]}]
+        set previous $gy
+    }
+    return $width
 }
 
 # A vertical stack of one-device rows from y_top down, rings abutting.
@@ -421,6 +504,21 @@ proc join_rows {lower upper} {
 proc extend {row net x} {
     lassign [net_rows_y $row:track $net] row found
     segment $row $net [lindex $found 0] $x
+}
+
+# A gate line or track carried on to the near end of the same net's line
+# in another row at the same height, so that the two read as one.
+proc bridge {net kind from to} {
+    global segments
+    lassign [net_rows_y $from:$kind $net] from found
+    set y [lindex $found 0]
+    set key [list $to $net $y]
+    if {![info exists segments($key)]} {
+        error "$to has no $kind line of $net at y $y"
+    }
+    lassign $segments([list $from $net $y]) a1 a2
+    lassign $segments($key) b1 b2
+    segment $from $net $y [expr {$b1 > $a2 ? $b1 : $b2}]
 }
 
 # The outer halves of an ABBA row reach further than the inner ones, so
@@ -577,6 +675,38 @@ proc check_wiring {} {
     }
 }
 
+# A gate net keeps off its own stage's drain, so that no Miller coupling
+# is added inside the gm control. Their m2 lines stay 0.8 um apart and
+# their m3 straps 1.0 um, which leaves one other line between them.
+proc check_stages {} {
+    global segments straps stages
+    set lines {}
+    foreach key [array names segments] {
+        lassign $key row net y
+        lappend lines [list $net $y {*}$segments($key) $row]
+    }
+    foreach a $lines {
+        lassign $a net y x1 x2 row
+        foreach b $lines {
+            lassign $b net2 v u1 u2 row2
+            if {[lsearch -exact $stages [list $net $net2]] < 0} continue
+            if {abs($v - $y) < 0.8 && $u1 < $x2 && $x1 < $u2} {
+                error "m2 gate $net ($row, y $y) runs beside its drain $net2 ($row2, y $v)"
+            }
+        }
+    }
+    foreach a $straps {
+        lassign $a net x y1 y2
+        foreach b $straps {
+            lassign $b net2 u v1 v2
+            if {[lsearch -exact $stages [list $net $net2]] < 0} continue
+            if {abs($u - $x) < 1.0 && $v1 < $y2 && $y1 < $v2} {
+                error "m3 gate $net at x $x runs beside its drain $net2 at x $u"
+            }
+        }
+    }
+}
+
 proc draw_tracks {} {
     global segments
     foreach key [array names segments] {
@@ -657,59 +787,44 @@ set p_well     [expr {([g pair_p ex] - [g pair_p gx]) / 2.0}]
 # ------------------------------------------------------------------
 #  floorplan
 # ------------------------------------------------------------------
-# The arrays share one centre line x_mid. From the bottom: N tails, N
-# pairs, P tails, P pairs, each tail band under its pairs. The gm loop
-# devices lie east of a lane of long straps, and the power-on detector
-# and range switches at the east edge beside the N tail band.
+# The arrays share one centre line x_mid. From the bottom: N tail band
+# (loop sinks, then tails), N pairs, P tails, P pairs, each tail band
+# under its pairs. East of a lane of long straps lie the gm control block
+# with the loop NMOS under it, the replica mirrors beside the P tails and
+# the power-on detector beside the P pairs.
 set p_cols      6
 set n_cols      6
-set tail_cols   11
-set sink_cols   9
-set x_mid       [grid [expr {$edge_margin + $tail_cols * [g tail_p gx] / 2.0}]]
-set x_tail_p    [grid [expr {$x_mid - $tail_cols * [g tail_p gx] / 2.0}]]
-set x_tail_n    [grid [expr {$x_mid - $tail_cols * [g tail_n gx] / 2.0}]]
-set x_sink      [grid [expr {$x_mid - $sink_cols * [g sink_n gx] / 2.0}]]
-set x_pairs_p   [grid [expr {$x_mid - $p_cols * [g pair_p gx] / 2.0}]]
-set x_pairs_n   [grid [expr {$x_mid - $n_cols * [g pair_n gx] / 2.0}]]
-set x_lane      [grid [expr {$x_mid + $p_cols * [g pair_p gx] / 2.0 + $p_well + 1.2}]]
-set x_loop      [grid [expr {$x_lane + $lane_count * $strap_space + 1.0}]]
+set tail_cols   5
+set sink_cols   7
 
-proc lane {i} {
-    global x_lane strap_space
-    return [grid [expr {$x_lane + $i * $strap_space}]]
+# gate and drain of one stage, kept apart by check_stages
+set stages {
+    {NL FB} {FB LS} {FB NY} {NK NY} {NT ICN} {RP NL} {POR LS} {POR NL}
+    {RD RQ} {RD ICP} {RQ RP} {NT SN1} {NTS SN2} {NTS SN3} {NTS SN4}
 }
 
-# N band: loop sinks at the bottom, tails under the N pairs
-set y_b4        [grid [expr {[g sink_n gy] / 2.0 + 0.5}]]
-set y_b3        [grid [expr {$y_b4 + [g sink_n gy]}]]
-set y_b2        [grid [expr {$y_b3 + [g sink_n gy] / 2.0 + $row_gap + [g tail_n gy] / 2.0}]]
-set y_b1        [grid [expr {$y_b2 + [g tail_n gy]}]]
-set ring_b1_top [expr {$y_b1 + [g tail_n gy] / 2.0}]
-
-# N pairs in deep n-well, one p-well a unit
-set n_pitch     [expr {[g pair_n gy] + $split_gap}]
-set dnw_half_x  [expr {$n_cols * [g pair_n gx] / 2.0 + $dnw_tap_offset}]
-set dnw_half_y  [expr {(4 * [g pair_n gy] + 3 * $split_gap) / 2.0 + $dnw_tap_offset}]
-set y_dnw       [grid [expr {$ring_b1_top + $dnw_to_ring + $dnw_outer + $dnw_half_y}]]
-set dnw_top     [expr {$y_dnw + $dnw_half_y + $dnw_edge}]
-
-# P tail band
-set y_a2        [grid [expr {$dnw_top + $dnw_to_nwell + ([g tail_p ex] - [g tail_p gx]) / 2.0 + [g tail_p gy] / 2.0}]]
-set y_a1        [grid [expr {$y_a2 + [g tail_p gy]}]]
-
-# P pairs and replica, bottom row first
-set y_u4        [grid [expr {$y_a1 + [g tail_p gy] / 2.0 + $well_gap + [g pair_p gy] / 2.0}]]
-set y_u3        [grid [expr {$y_u4 + [g pair_p gy] + $well_gap}]]
-set y_r         [grid [expr {$y_u3 + [g pair_p gy] + $well_gap}]]
-set y_u1        [grid [expr {$y_r + [g pair_p gy]}]]
-set y_u2        [grid [expr {$y_u1 + [g pair_p gy] + $well_gap}]]
-
-# ------------------------------------------------------------------
-#  P tails, reference and loop mirrors
-# ------------------------------------------------------------------
-# The unit-1 tails sit either side of the reference XMPR, with the loop
-# and clamp references beside it. The loop's PMOS mirrors follow east.
-row A1 $x_tail_p $y_a1 VDD {VDD 0 SP2 1 SP3 2 SP4 3} {PTS 1} {
+# The loop and clamp references sit either side of the tail reference
+# XMPR in the middle of the row, then the unit-1 tails, then the clamp
+# references beyond the ends of A1, so that A1 abuts the tails and
+# references of A2. The row is symmetric about XMPR.
+set a2_slots {
+    {-      clamp_ref}
+    {XMRKA  clamp_ref  NK    ITAIL VDD}
+    {-      tail_p}
+    {XMTP1A tail_p     SP1   ITAIL VDD}
+    {XMTP1B tail_p     SP1   ITAIL VDD}
+    {XMTP1C tail_p     SP1   ITAIL VDD}
+    {XMRC   ref_p      LA    ITAIL VDD}
+    {XMPR   ref_p      ITAIL ITAIL VDD}
+    {XMRD   ref_p      LS    ITAIL VDD}
+    {XMTP1D tail_p     SP1   ITAIL VDD}
+    {XMTP1E tail_p     SP1   ITAIL VDD}
+    {XMTP1F tail_p     SP1   ITAIL VDD}
+    {-      tail_p}
+    {XMRKB  clamp_ref  NK    ITAIL VDD}
+    {XMRKC  clamp_ref  NK    ITAIL VDD}
+}
+set a1_slots {
     {-      tail_p}
     {XMTP2A tail_p     SP2   PTS   VDD}
     {XMTP3A tail_p     SP3   PTS   VDD}
@@ -723,65 +838,141 @@ row A1 $x_tail_p $y_a1 VDD {VDD 0 SP2 1 SP3 2 SP4 3} {PTS 1} {
     {-      tail_p}
 }
 
-row AF [grid [expr {[dict get $rows(A1) x1] + $row_gap}]] $y_a1 VDD {VDD 0 LS -1 CQ -2 NT -3} {FB -1} {
-    {-      feedback_p}
-    {XMK1   feedback_p CQ    FB    VDD}
-    {XMK1B  feedback_p CQ    FB    VDD}
-    {XMF3   feedback_p LS    FB    VDD}
-    {XMF2   feedback_p FB    FB    VDD}
-    {XMK4   feedback_p NT    FB    VDD}
-    {-      feedback_p}
+# ring height of a size as rows draw it, with one-sided gate contacts
+# where the size asks for them
+proc h {key} {
+    set side [expr {[dict get [size_of $key] heads] == 1 ? 1 : 0}]
+    return [dict get [measure $key $side] gy]
 }
-extend AF VDD [dict get $rows(A1) x1]
 
-row A2 $x_tail_p $y_a2 VDD {VDD 0 SP1 1 LA 2 NK 3 LS -1 RP -2} {ITAIL 1 RQ -1} {
-    {-      tail_p}
-    {XMTP1A tail_p     SP1   ITAIL VDD}
-    {XMTP1B tail_p     SP1   ITAIL VDD}
-    {XMTP1C tail_p     SP1   ITAIL VDD}
-    {XMRC   ref_p      LA    ITAIL VDD}
-    {XMPR   ref_p      ITAIL ITAIL VDD}
-    {XMRK   ref_p      NK    ITAIL VDD}
-    {XMRD   ref_p      LS    ITAIL VDD}
-    {XMTP1D tail_p     SP1   ITAIL VDD}
-    {XMTP1E tail_p     SP1   ITAIL VDD}
-    {XMTP1F tail_p     SP1   ITAIL VDD}
-    {-      tail_p}
-    {XMRP1  replica_p  RP    RQ    VDD}
-    {XMRP0  replica_p  RQ    RQ    VDD}
-    {-      tail_p}
+proc row_height {slots} {
+    set height 0.0
+    foreach slot $slots {
+        set height [expr {max($height, [h [lindex $slot 1]])}]
+    }
+    return $height
 }
+
+set x_mid       [grid [expr {$edge_margin + [row_width $a2_slots] / 2.0}]]
+set x_a2        [grid [expr {$x_mid - [row_width $a2_slots] / 2.0}]]
+set x_tail_p    [grid [expr {$x_mid - [row_width $a1_slots] / 2.0}]]
+set x_tail_n    [grid [expr {$x_mid - $tail_cols * [g tail_n gx] / 2.0}]]
+set x_sink      [grid [expr {$x_mid - $sink_cols * [g sink_n gx] / 2.0}]]
+set x_pairs_p   [grid [expr {$x_mid - $p_cols * [g pair_p gx] / 2.0}]]
+set x_pairs_n   [grid [expr {$x_mid - $n_cols * [g pair_n gx] / 2.0}]]
+set a2_height   [row_height $a2_slots]
+
+# N band: loop sinks at the bottom, four tail rows under the N pairs
+set y_b6        [grid [expr {[h sink_n] / 2.0 + 0.5}]]
+set y_b5        [grid [expr {$y_b6 + [h sink_n]}]]
+set y_b4        [grid [expr {$y_b5 + [h sink_n] / 2.0 + $row_gap + [h tail_n] / 2.0}]]
+set y_b3        [grid [expr {$y_b4 + [h tail_n]}]]
+set y_b2        [grid [expr {$y_b3 + [h tail_n]}]]
+set y_b1        [grid [expr {$y_b2 + [h tail_n]}]]
+set ring_b1_top [expr {$y_b1 + [h tail_n] / 2.0}]
+
+# N pairs in deep n-well, one p-well a unit
+set n_pitch     [expr {[h pair_n] + $split_gap}]
+set dnw_half_x  [expr {$n_cols * [g pair_n gx] / 2.0 + $dnw_tap_offset}]
+set dnw_half_y  [expr {(4 * [h pair_n] + 3 * $split_gap) / 2.0 + $dnw_tap_offset}]
+set y_dnw       [grid [expr {$ring_b1_top + $dnw_to_ring + $dnw_outer + $dnw_half_y}]]
+set dnw_top     [expr {$y_dnw + $dnw_half_y + $dnw_edge}]
+set dnw_right   [expr {$x_mid + $dnw_half_x + $dnw_edge}]
+
+# P tail band
+set y_a2        [grid [expr {$dnw_top + $dnw_to_nwell + ([g tail_p ex] - [g tail_p gx]) / 2.0 + $a2_height / 2.0}]]
+set y_a1        [grid [expr {$y_a2 + [h tail_p]}]]
+
+# P pairs and replica, bottom row first
+set y_u4        [grid [expr {$y_a1 + [h tail_p] / 2.0 + $well_gap + [h pair_p] / 2.0}]]
+set y_u3        [grid [expr {$y_u4 + [h pair_p] + $well_gap}]]
+set y_r         [grid [expr {$y_u3 + [h pair_p] + $well_gap}]]
+set y_u1        [grid [expr {$y_r + [h pair_p]}]]
+set y_u2        [grid [expr {$y_u1 + [h pair_p] + $well_gap}]]
+
+# Lane: the tail band's NT and NTS straps, then the long straps in this
+# order. A gate and its stage's drain never take neighbouring lanes, and
+# LS keeps a free lane to its only neighbour.
+set x_nts       [grid [expr {$x_mid + $tail_cols * [g tail_n gx] / 2.0 + 1.0}]]
+set x_nt        [grid [expr {$x_nts + 1.0}]]
+set lanes       {RH RHB RD NK RQ LA RP VSS - LS}
+proc lane {net} {
+    global lanes x_nt strap_space
+    set index [lsearch -exact $lanes $net]
+    if {$index < 0} {
+        error "no lane for $net"
+    }
+    return [grid [expr {$x_nt + 1.0 + $index * $strap_space}]]
+}
+set x_c         [grid [expr {[lane LS] + 0.9}]]
+
+# ------------------------------------------------------------------
+#  P tails, references and replica mirrors
+# ------------------------------------------------------------------
+row A2 $x_a2 $y_a2 VDD {VDD 0 SP1 1 LA 2 NK 3 LS -1} {ITAIL 1} $a2_slots
+row A1 $x_tail_p $y_a1 VDD {VDD 0 SP2 1 SP3 2 SP4 3} {PTS 1} $a1_slots
 join_rows A2 A1
 
+# XMRP0 and XMRP1 in halves, ABBA, beside the P tails
+row AR [grid [expr {[dict get $rows(A2) x1] + $row_gap}]] $y_a2 VDD {VDD 0 RP -3} {RQ 1} {
+    {-      replica_p}
+    {XMRP0A replica_p  RQ    RQ    VDD}
+    {XMRP1A replica_p  RP    RQ    VDD}
+    {XMRP1B replica_p  RP    RQ    VDD}
+    {XMRP0B replica_p  RQ    RQ    VDD}
+    {-      replica_p}
+}
+extend A2 VDD [dict get $rows(AR) x0]
+
 # ------------------------------------------------------------------
-#  P pairs and replica
+#  pair units
 # ------------------------------------------------------------------
-# Each row is one unit in its own n-well, ABBA between end dummies. The
-# replica shares unit 1's well and source.
-proc p_unit {name y source a b} {
-    global x_pairs_p
-    lassign $a dev_a drain_a gate_a
-    lassign $b dev_b drain_b gate_b
-    row $name $x_pairs_p $y $source [list $source 0 $drain_a 1 $drain_b -1] {INP 1 INN -1} [list \
-        [list -      pair_p] \
-        [list $dev_a pair_p $drain_a $gate_a $source] \
-        [list $dev_b pair_p $drain_b $gate_b $source] \
-        [list $dev_b pair_p $drain_b $gate_b $source] \
-        [list $dev_a pair_p $drain_a $gate_a $source] \
-        [list -      pair_p]]
-    match_pair $name $a $b
+# A unit row is four pair halves between end dummies, on their own source.
+# The pair's drains take the tracks either side of the source, the
+# replica's the next one up. The last two halves take flip.
+set pair_tracks {DPP 1 DPN -1 DNP 1 DNN -1 RD 2}
+
+proc unit {name key x0 y source flip halves} {
+    global pair_tracks
+    set tracks [list $source 0]
+    set slots  [list [list - $key]]
+    set pair   {}
+    set index  0
+    foreach half $halves {
+        lassign $half dev drain gate
+        set offset [dict get $pair_tracks $drain]
+        dict set tracks $drain $offset
+        if {abs($offset) == 1 && [lsearch -exact $pair $half] < 0} {
+            lappend pair $half
+        }
+        lappend slots [list $dev $key $drain $gate $source [expr {$index < 2 ? 1 : $flip}]]
+        incr index
+    }
+    lappend slots [list - $key]
+    row $name $x0 $y $source $tracks {INP 1 INN -1} $slots
+    match_pair $name {*}$pair
 }
 
-p_unit PU2 $y_u2 SP2 {XMP2A DPP INP} {XMP2B DPN INN}
-p_unit PU1 $y_u1 SP1 {XMP1A DPP INP} {XMP1B DPN INN}
-p_unit PR  $y_r  SP1 {XMRA  RD  INP} {XMRB  RD  INN}
-p_unit PU3 $y_u3 SP3 {XMP3A DPP INP} {XMP3B DPN INN}
-p_unit PU4 $y_u4 SP4 {XMP4A DPP INP} {XMP4B DPN INN}
+proc p_unit {name y source halves} {
+    global x_pairs_p
+    unit $name pair_p $x_pairs_p $y $source 1 $halves
+}
+
+proc n_unit {name y source halves} {
+    global x_pairs_n
+    unit $name pair_n $x_pairs_n $y $source -1 $halves
+}
+
+# P units in their own n-wells. The replica shares unit 1's well and
+# source, and rows PU1 and PR hold pair 1 and the replica crosswise, so
+# that all four devices share one centroid.
+p_unit PU2 $y_u2 SP2 {{XMP2A DPP INP} {XMP2B DPN INN} {XMP2B DPN INN} {XMP2A DPP INP}}
+p_unit PU1 $y_u1 SP1 {{XMP1A DPP INP} {XMP1B DPN INN} {XMRA RD INP} {XMRB RD INN}}
+p_unit PR  $y_r  SP1 {{XMRB RD INN} {XMRA RD INP} {XMP1B DPN INN} {XMP1A DPP INP}}
+p_unit PU3 $y_u3 SP3 {{XMP3A DPP INP} {XMP3B DPN INN} {XMP3B DPN INN} {XMP3A DPP INP}}
+p_unit PU4 $y_u4 SP4 {{XMP4A DPP INP} {XMP4B DPN INN} {XMP4B DPN INN} {XMP4A DPP INP}}
 join_rows PR PU1
 
-# ------------------------------------------------------------------
-#  N pairs in deep n-well
-# ------------------------------------------------------------------
 # n-well strips split the deep n-well into one p-well a unit. The NMOS
 # generator's p-well reaches 0.325 um past its ring, so rings 1.45 um apart
 # overlap a 0.84 um strip and Magic's GDS output reports that parent and
@@ -789,70 +980,57 @@ join_rows PR PU1
 deep_nwell ${cell_name}_dnw $x_mid $y_dnw [expr {2 * $dnw_half_x}] [expr {2 * $dnw_half_y}] \
     [list -$n_pitch 0 $n_pitch]
 
-proc n_unit {name y source a b} {
-    global x_pairs_n
-    lassign $a dev_a drain_a gate_a
-    lassign $b dev_b drain_b gate_b
-    row $name $x_pairs_n $y $source [list $source 0 $drain_a 1 $drain_b -1] {INP 1 INN -1} [list \
-        [list -      pair_n] \
-        [list $dev_a pair_n $drain_a $gate_a $source] \
-        [list $dev_b pair_n $drain_b $gate_b $source] \
-        [list $dev_b pair_n $drain_b $gate_b $source -1] \
-        [list $dev_a pair_n $drain_a $gate_a $source -1] \
-        [list -      pair_n]]
-    match_pair $name $a $b
-}
-
 set y_n4 [grid [expr {$y_dnw - 1.5 * $n_pitch}]]
-n_unit NU2 [grid [expr {$y_n4 + 3 * $n_pitch}]] SN2 {XMN2A DNP INP} {XMN2B DNN INN}
-n_unit NU1 [grid [expr {$y_n4 + 2 * $n_pitch}]] SN1 {XMN1A DNP INP} {XMN1B DNN INN}
-n_unit NU3 [grid [expr {$y_n4 + $n_pitch}]]     SN3 {XMN3A DNP INP} {XMN3B DNN INN}
-n_unit NU4 $y_n4                                SN4 {XMN4A DNP INP} {XMN4B DNN INN}
+n_unit NU2 [grid [expr {$y_n4 + 3 * $n_pitch}]] SN2 {{XMN2A DNP INP} {XMN2B DNN INN} {XMN2B DNN INN} {XMN2A DNP INP}}
+n_unit NU1 [grid [expr {$y_n4 + 2 * $n_pitch}]] SN1 {{XMN1A DNP INP} {XMN1B DNN INN} {XMN1B DNN INN} {XMN1A DNP INP}}
+n_unit NU3 [grid [expr {$y_n4 + $n_pitch}]]     SN3 {{XMN3A DNP INP} {XMN3B DNN INN} {XMN3B DNN INN} {XMN3A DNP INP}}
+n_unit NU4 $y_n4                                SN4 {{XMN4A DNP INP} {XMN4B DNN INN} {XMN4B DNN INN} {XMN4A DNP INP}}
 
 # ------------------------------------------------------------------
 #  N tails and loop sinks
 # ------------------------------------------------------------------
-# The unit-1 tails sit either side of the NT diode XMK5, and units 2 to 4
-# alternate around them.
-row B1 $x_tail_n $y_b1 VSS {VSS 0 SN1 1 SN2 -1 SN3 2 SN4 -2 FB 3} {NT 1 NTS -1 NL 1} {
+# Four rows of three on the arrays' centre line. Each unit has one part
+# in each column, so all four centroids lie on the centre line, within a
+# sixth of a row of the band's middle. The strips reach four tracks, the
+# outer ones 0.64 um off the centre, so a row holds at most three units.
+# VSS takes the bottom track beside NTS, and SN1 never the top one beside
+# NT.
+row B1 $x_tail_n $y_b1 VSS {VSS -1.49 SN1 -0.5 SN3 0.5 SN4 1.49} {NT 1 NTS -1} {
+    {-      tail_n}
+    {XMTN3A tail_n     SN3   NTS   VSS}
+    {XMTN1A tail_n     SN1   NT    VSS}
+    {XMTN4A tail_n     SN4   NTS   VSS}
+    {-      tail_n}
+}
+row B2 $x_tail_n $y_b2 VSS {VSS -1.49 SN2 -0.5 SN4 0.5 SN3 1.49} {NT 1 NTS -1} {
     {-      tail_n}
     {XMTN2A tail_n     SN2   NTS   VSS}
-    {XMTN3A tail_n     SN3   NTS   VSS}
-    {XMTN4A tail_n     SN4   NTS   VSS}
-    {XMTN1A tail_n     SN1   NT    VSS}
-    {XMK5   copy_n     NT    NT    VSS}
-    {XMTN1B tail_n     SN1   NT    VSS}
     {XMTN4B tail_n     SN4   NTS   VSS}
     {XMTN3B tail_n     SN3   NTS   VSS}
-    {XMTN2B tail_n     SN2   NTS   VSS}
     {-      tail_n}
-    {XML5   loop_nl_n  NL    NL    VSS}
-    {XMF1   loop_nl_n  FB    NL    VSS}
-    {-      loop_nl_n}
 }
-
-row B2 $x_tail_n $y_b2 VSS {VSS 0 SN1 1 SN2 -1 SN3 2 SN4 -2 NT 3 CQ -3 ICN 4} {NT 1 NTS -1 CQ -1} {
+row B3 $x_tail_n $y_b3 VSS {VSS -1.49 SN1 -0.5 SN2 0.5} {NT 1 NTS -1} {
     {-      tail_n}
+    {XMTN1B tail_n     SN1   NT    VSS}
+    {XMTN2B tail_n     SN2   NTS   VSS}
     {XMTN2C tail_n     SN2   NTS   VSS}
+    {-      tail_n}
+}
+row B4 $x_tail_n $y_b4 VSS {VSS -1.49 SN1 -0.5 SN4 0.5 SN3 1.49} {NT 1 NTS -1} {
+    {-      tail_n}
+    {XMTN4C tail_n     SN4   NTS   VSS}
     {XMTN3C tail_n     SN3   NTS   VSS}
     {XMTN1C tail_n     SN1   NT    VSS}
-    {XMCN   copy_n     ICN   NT    VSS}
-    {XMTN4C tail_n     SN4   NTS   VSS}
-    {-      tail_n}
-    {-      tail_n}
-    {-      tail_n}
-    {-      tail_n}
-    {-      tail_n}
-    {XMK3   loop_nl_n  CQ    CQ    VSS}
-    {XMK6   loop_nl_n  NT    CQ    VSS}
-    {XMK3B  loop_nl_n  CQ    CQ    VSS}
     {-      tail_n}
 }
 join_rows B2 B1
+join_rows B3 B2
+join_rows B4 B3
 
 # The replica current sinks are split in halves over two rows, each
-# device mirrored about the group's centre. The NK mirror follows.
-row B3 $x_sink $y_b3 VSS {VSS 0 RQ 1 ICP -1} {RD 1 NK -1} {
+# device mirrored about the group's centre. VSS takes the track beside
+# the RD gates, whose stages drain into RQ and ICP.
+row B5 $x_sink $y_b5 VSS {VSS 2 ICP -1 RQ -2} {RD 1} {
     {-      sink_n}
     {XMRN0A sink_n     RD    RD    VSS}
     {XMRN1  sink_n     RQ    RD    VSS}
@@ -860,11 +1038,8 @@ row B3 $x_sink $y_b3 VSS {VSS 0 RQ 1 ICP -1} {RD 1 NK -1} {
     {XMCP   sink_n     ICP   RD    VSS}
     {XMRN0C sink_n     RD    RD    VSS}
     {-      sink_n}
-    {XMK0   clamp_n    NK    NK    VSS}
-    {-      sink_n}
 }
-
-row B4 $x_sink $y_b4 VSS {VSS 0 RQ 1 ICP -1 CQ 2} {RD 1 NK -1} {
+row B6 $x_sink $y_b6 VSS {VSS 2 ICP -1 RQ -2} {RD 1} {
     {-      sink_n}
     {XMRN0C sink_n     RD    RD    VSS   -1}
     {XMCP   sink_n     ICP   RD    VSS   -1}
@@ -872,34 +1047,121 @@ row B4 $x_sink $y_b4 VSS {VSS 0 RQ 1 ICP -1 CQ 2} {RD 1 NK -1} {
     {XMRN1  sink_n     RQ    RD    VSS   -1}
     {XMRN0A sink_n     RD    RD    VSS   -1}
     {-      sink_n}
-    {XMK2   clamp_n    CQ    NK    VSS}
-    {XMK2B  clamp_n    CQ    NK    VSS}
-    {-      sink_n}
 }
-join_rows B4 B3
+join_rows B6 B5
 
 # ------------------------------------------------------------------
-#  translinear loop devices
+#  gm control block
 # ------------------------------------------------------------------
-# The loop PMOS share the LS well beside the P pairs, and the loop NMOS
-# sit beside the N pairs. Each stack has a dummy at both ends, with the
-# single device among the three parallel ones.
-set x_stack     [grid [expr {$x_loop + [g loop_n gx] / 2.0}]]
-set y_ls_top    [grid [expr {$y_u2 + [g pair_p gy] / 2.0}]]
-
-set y_ls_bottom [stack $x_stack $y_ls_top {
-    {LP0 LS {LS 0 VSS 1} {}     {-     loop_p}}
-    {LP1 LS {LS 0 VSS 1} {LA 1} {XML2A loop_p  VSS LA LS}}
-    {LP2 LS {LS 0 NL 1}  {RP 1} {XML3  loop_nl NL  RP LS  -1}}
-    {LP3 LS {LS 0 VSS 1} {LA 1} {XML2B loop_p  VSS LA LS}}
-    {LP4 LS {LS 0 VSS 1} {LA 1} {XML2C loop_p  VSS LA LS}}
-    {LP5 LS {LS 0 VSS 1} {}     {-     loop_p}}
-}]
-
-if {$y_ls_bottom < $y_a1 + [g tail_p gy] / 2.0 + $well_gap} {
-    error "the loop PMOS stack reaches down into the P tail band"
+# Five rows on one centre line x_cc, from the bottom: clamp pairs, NT and
+# NKS diodes (level with tail row B1, whose NT gates run straight on),
+# FB mirrors, loop PMOS in the LS well, NL mirror. Each group is common
+# centroid between end dummies: XMCN, XMF3 and the clamp row's middle
+# dummy mark the centres.
+set cd_slots {
+    {-      diode_n}
+    {XMK5A  diode_n    NT    NT    VSS}
+    {XMK7A  diode_n    NKS   NKS   VSS}
+    {XMK7B  diode_n    NKS   NKS   VSS}
+    {XMCN   diode_n    ICN   NT    VSS}
+    {XMK5B  diode_n    NT    NT    VSS}
+    {XMK5C  diode_n    NT    NT    VSS}
+    {XMK7C  diode_n    NKS   NKS   VSS}
+    {-      diode_n}
 }
-set y_ln_top    [grid [expr {$y_a2 - [g tail_p gy] / 2.0 - $np_gap}]]
+set ck_slots {
+    {-      clamp_n}
+    {XMK2A  clamp_n    NY    NK    NT}
+    {XMK0A  clamp_n    NK    NK    NKS}
+    {XMK0B  clamp_n    NK    NK    NKS}
+    {-      clamp_n}
+    {XMK2B  clamp_n    NY    NK    NT}
+    {XMK2C  clamp_n    NY    NK    NT}
+    {XMK0C  clamp_n    NK    NK    NKS}
+    {-      clamp_n}
+}
+set cf_slots {
+    {-      feedback_p}
+    {XMF2A  feedback_p FB    FB    VDD}
+    {XMK4A  feedback_p NY    FB    VDD}
+    {XMK4B  feedback_p NY    FB    VDD}
+    {XMF3   feedback_p LS    FB    VDD}
+    {XMF2B  feedback_p FB    FB    VDD}
+    {XMF2C  feedback_p FB    FB    VDD}
+    {XMK4C  feedback_p NY    FB    VDD}
+    {-      feedback_p}
+}
+set cp_slots {
+    {-      loop_p}
+    {XML2A  loop_p     VSS   LA    LS}
+    {XML3   loop_nl    NL    RP    LS}
+    {XML2B  loop_p     VSS   LA    LS}
+    {XML2C  loop_p     VSS   LA    LS}
+    {-      loop_p}
+}
+set cl_group {
+    {-      loop_nl_n}
+    {XMF1A  loop_nl_n  FB    NL    VSS}
+    {XML5   loop_nl_n  NL    NL    VSS}
+    {XMF1B  loop_nl_n  FB    NL    VSS}
+    {XMF1C  loop_nl_n  FB    NL    VSS}
+    {-      loop_nl_n}
+}
+set cl_slots [concat {{XMSU detect_n LS POR NL}} $cl_group]
+
+# Range switches of the N tails at the west end of the diode row, set low
+# enough that tail row B1's NT gates pass over their RHB gates. Their
+# gates are static, so RH and RHB may run beside NTS.
+set y_sn [grid [expr {$y_b1 + [dict get $rows(B1) gate_off] - 0.43 - [dict get [measure switch_n] gate_y]}]]
+row SN $x_c $y_sn VSS {VSS 0.5 NTS -0.5 NT -0.5} {RHB 1 RH -1} {
+    {XMSN2  switch_n   NTS   RHB   VSS   -1}
+    {XMSN1  switch_n   NTS   RH    NT}
+}
+
+set x_cd        [grid [expr {[dict get $rows(SN) x1] + $row_gap}]]
+set x_cc        [grid [expr {$x_cd + [row_width $cd_slots] / 2.0}]]
+set y_ck        [grid [expr {$y_b1 - [h diode_n] / 2.0 - [h clamp_n] / 2.0}]]
+set y_cf        [grid [expr {$y_b1 + [h diode_n] / 2.0 + $np_gap + [h feedback_p] / 2.0}]]
+set y_cp        [grid [expr {$y_cf + [h feedback_p] / 2.0 + $well_gap + [row_height $cp_slots] / 2.0}]]
+set y_cl        [grid [expr {$y_cp + [row_height $cp_slots] / 2.0 + $np_gap + [row_height $cl_slots] / 2.0}]]
+
+row CD $x_cd $y_b1 VSS {VSS 0.5 ICN -0.5} {NT 1 NKS -1} $cd_slots
+row CK $x_cd $y_ck VSS {NY 8 NT 3 NKS -3 VSS -8} {NK -1} $ck_slots
+join_rows CK CD
+row CF [grid [expr {$x_cc - [row_width $cf_slots] / 2.0}]] $y_cf VDD {VDD 2 NY -1 LS -4} {FB 1} $cf_slots
+row CP [grid [expr {$x_cc - [row_width $cp_slots] / 2.0}]] $y_cp LS {NL 1 LS 0 VSS -1} {LA 1 RP -1} $cp_slots
+row CL [grid [expr {$x_cc + [row_width $cl_group] / 2.0 - [row_width $cl_slots]}]] $y_cl VSS {VSS 1.5 NL 0.5 LS -0.5 FB -1.5} {NL 1 POR -1} $cl_slots
+
+if {$y_cl + [row_height $cl_slots] / 2.0 + $np_gap > $y_a2 - $a2_height / 2.0} {
+    error "the NL row reaches up into the P tail band"
+}
+foreach name {CF CP} {
+    if {[dict get $rows($name) x0] - $p_well < $dnw_right + $dnw_to_nwell} {
+        error "$name is closer than nwell.7 allows to the deep n-well"
+    }
+}
+
+# The groups' centroids, from the placed positions
+proc centroid {pattern} {
+    global devices
+    set sum 0.0
+    set count 0
+    foreach name [array names devices $pattern] {
+        set sum [expr {$sum + [dict get $devices($name) cx]}]
+        incr count
+    }
+    return [expr {$sum / $count}]
+}
+foreach {group centre} {XMF2? XMF3 XMK4? XMF3 XMK2? CK_dummy4 XMK0? CK_dummy4 XMK5? XMCN XMK7? XMCN} {
+    if {abs([centroid $group] - [centroid $centre]) > 0.003} {
+        error "$group is centred at [centroid $group], not on $centre at [centroid $centre]"
+    }
+}
+
+# loop NMOS under the clamp row, the single device among the three
+# parallel ones, with a dummy at both ends
+set x_stack     [grid [expr {$x_c + [g loop_n gx] / 2.0}]]
+set y_ln_top    [grid [expr {$y_ck - [h clamp_n] / 2.0 - $row_gap}]]
 set y_ln_bottom [stack $x_stack $y_ln_top {
     {LN0 VSS {VSS 0} {}     {-     loop_n}}
     {LN1 VSS {VSS 0} {LA 1} {XML1A loop_n  LA LA VSS}}
@@ -908,21 +1170,20 @@ set y_ln_bottom [stack $x_stack $y_ln_top {
     {LN4 VSS {VSS 0} {LA 1} {XML1C loop_n  LA LA VSS}}
     {LN5 VSS {VSS 0} {}     {-     loop_n}}
 }]
+if {$y_ln_bottom < 0.2} {
+    error "the loop NMOS stack reaches below the cell"
+}
 
 # ------------------------------------------------------------------
-#  power-on detector, power-up switch and range switches
+#  power-on detector and range switches of the P tails
 # ------------------------------------------------------------------
 # Series stacks of the weak pull-up and pull-down, with the small devices
-# in one PMOS and one NMOS row between them. The stacks' strips are too
-# short for a body track, so the rings tie on a track of their own.
-set x_por       [grid [expr {max([dict get $rows(B1) x1] + $np_gap, [dict get $rows(B3) x1] + $np_gap, \
-                                 [lane [expr {$lane_count - 1}]] + 1.2)}]]
+# in one PMOS and one NMOS row between them, beside the P pairs. The
+# stacks' strips are too short for a body track, so the rings tie on a
+# track of their own.
+set x_por       [grid [expr {$x_mid + $p_cols * [g pair_p gx] / 2.0 + $p_well + $well_gap}]]
 set xc_por      [grid [expr {$x_por + [g weak_p gx] / 2.0}]]
-set por_height  [expr {4 * [g weak_p gy] + 0.6 + [g switch_p gy] + $np_gap + [g switch_n gy] + 1.0 + 4 * [g weak_n gy]}]
-set y_por_top   [grid [expr {$y_b4 - [g sink_n gy] / 2.0 + $por_height}]]
-if {$y_por_top + $np_gap > $y_ln_bottom} {
-    error "the power-on block reaches up into the loop NMOS stack"
-}
+set y_por_top   [grid [expr {$y_u2 + [h pair_p] / 2.0}]]
 
 set y_pu_bottom [stack $xc_por $y_por_top {
     {PD4D VDD {PU3 0 VDD 0 ring 2.25} {VSS 1} {XMD4D weak_p PU3 VSS VDD -1}}
@@ -942,13 +1203,10 @@ row PS $x_small $y_ps VDD {VDD 0.5 PX -0.5 PZ -0.5 POR -0.5 PTS -0.5 ITAIL -0.5}
 }
 
 set y_ns        [grid [expr {$y_ps - [g switch_p gy] / 2.0 - $np_gap - [g switch_n gy] / 2.0}]]
-row NS $x_small $y_ns VSS {VSS 0.5 PY -0.5 PZ -0.5 POR -0.5 NTS -0.5 NT -0.5 LS -0.5 NL -0.5} {PX 1 PY -1 PZ 1 POR -1 RHB -1 RH 1} {
+row NS $x_small $y_ns VSS {VSS 0.5 PY -0.5 PZ -0.5 POR -0.5} {PX 1 PY -1 PZ 1} {
     {XMD3   detect_n   PY    PX    VSS   -1}
     {XMI2   switch_n   PZ    PY    VSS}
     {XMI4   switch_n   POR   PZ    VSS}
-    {XMSU   detect_n   LS    POR   NL}
-    {XMSN2  switch_n   NTS   RHB   VSS}
-    {XMSN1  switch_n   NTS   RH    NT}
 }
 
 set y_pd_top    [grid [expr {$y_ns - [g switch_n gy] / 2.0 - 1.0}]]
@@ -958,6 +1216,9 @@ set y_pd_bottom [stack $xc_por $y_pd_top {
     {ND2C VSS {PD2 0 PD3 0 ring 2.25} {VDD 1} {XMD2C weak_n PD2 VDD PD3}}
     {ND2D VSS {PD3 0 VSS 0 ring 2.25} {VDD 1} {XMD2D weak_n PD3 VDD VSS -1}}
 }]
+if {$y_pd_bottom < $y_a1 + [h tail_p] / 2.0 + 1.0 || $y_pd_bottom < $y_a2 + [h replica_p] / 2.0 + $np_gap} {
+    error "the power-on block reaches down into the P tail band"
+}
 
 # ------------------------------------------------------------------
 #  each device placed once for every part
@@ -983,23 +1244,23 @@ strap INP [mid -1.0] {PU2 PU1 PR PU3 PU4 NU2 NU1 NU3 NU4}
 strap INN [mid  1.0] {PU2 PU1 PR PU3 PU4 NU2 NU1 NU3 NU4}
 strap DNP [mid -2.0] {NU2 NU1 NU3 NU4}
 strap DNN [mid  2.0] {NU2 NU1 NU3 NU4}
-strap DPP [mid -3.0] {PU2 PU1 PU3 PU4}
-strap DPN [mid  3.0] {PU2 PU1 PU3 PU4}
+strap DPP [mid -3.0] {PU2 PU1 PR PU3 PU4}
+strap DPN [mid  3.0] {PU2 PU1 PR PU3 PU4}
 
 strap SP1 [mid -6.0] {A2 PU1 PR}
 strap SP2 [mid  6.0] {A1 PU2}
 strap SP3 [mid -8.0] {A1 PU3}
 strap SP4 [mid  8.0] {A1 PU4}
 
-strap SN1 [mid -4.0] {NU1 B1 B2}
-strap SN2 [mid  4.0] {NU2 B1 B2}
-strap SN3 [mid -6.0] {NU3 B1 B2}
-strap SN4 [mid  6.0] {NU4 B1 B2}
+strap SN1 [mid -4.0] {NU1 B1 B3 B4}
+strap SN2 [mid  4.0] {NU2 B2 B3}
+strap SN3 [mid -6.0] {NU3 B1 B2 B4}
+strap SN4 [mid  6.0] {NU4 B1 B2 B4}
 
-strap NT  [mid -7.0] {B1 B2}
-strap NTS [mid -9.0] {B1 B2}
-strap ICP [mid -6.0] {B3 B4}
-strap VSS [grid [expr {$x_tail_n - 1.4}]] {B1 B2 B3 B4}
+strap NT  $x_nt  {B1:gate B3:gate B4:gate}
+strap NTS $x_nts {B1:gate B2:gate B3:gate B4:gate SN:track}
+strap ICP [mid -6.0] {B5 B6}
+strap VSS [grid [expr {$x_sink - 1.4}]] {B1 B2 B3 B4 B5 B6}
 
 # deep n-well tap to VDD along the west edge
 set x_spine [grid [expr {$edge_margin - 1.5}]]
@@ -1009,30 +1270,47 @@ via1 $x_dnw_left $y_dnw
 strap VDD $x_spine {A1 A2 DNW}
 
 # ------------------------------------------------------------------
-#  lane between the arrays and the loop block
+#  lane between the arrays and the control block
 # ------------------------------------------------------------------
-# The loop's nets run on m4 from the power-on block to the lane, in the
-# gap between its PMOS and NMOS rows.
-set y_bus0 [grid [expr {$y_ns + [g switch_n gy] / 2.0 + 0.6}]]
+# RH, RHB and POR come over from the power-on block on m4, above the
+# P tails.
+set y_bus0 [grid [expr {$y_a1 - [h tail_p] / 2.0 + 2.0}]]
 proc bus_y {k} {
     global y_bus0 strap_space
     return [grid [expr {$y_bus0 + $k * $strap_space}]]
 }
 
-strap RD  [lane 0]  {PR B3 B4}
-strap LA  [lane 1]  {A2 LP1 LP3 LP4 LN1 LN3 LN4}
-strap RP  [lane 2]  {A2 LP2 LN2}
-strap LS  [lane 3]  [list AF A2 LP0 LP1 LP2 LP3 LP4 LP5 @[bus_y 0]]
-strap NL  [lane 4]  [list LP2 B1 @[bus_y 1]]
-strap FB  [lane 5]  {AF B1}
-strap RQ  [lane 6]  {A2 B3 B4}
-strap NK  [lane 7]  {A2 B3 B4}
-strap CQ  [lane 8]  {AF B2:track B4}
-strap NT  [lane 9]  [list AF B2:track @[bus_y 2]]
-strap NTS [lane 10] [list B1 @[bus_y 3]]
+strap RH  [lane RH]  [list SN @[bus_y 1]]
+strap RHB [lane RHB] [list SN @[bus_y 2]]
+strap RD  [lane RD]  {PU1 PR B5 B6}
+strap NK  [lane NK]  {A2 CK}
+strap RQ  [lane RQ]  {B5 B6 AR}
+strap LA  [lane LA]  {A2 CP LN1 LN3 LN4}
+strap LS  [lane LS]  {A2 CP CL}
+strap RP  [lane RP]  {AR CP LN2}
+strap VSS [lane VSS] {B5 B6 LN0 LN1 LN2 LN3 LN4 LN5 CK CD SN CP CL}
 
-# loop NMOS sources and the loop PMOS drains to VSS
-strap VSS [grid [expr {$x_stack - 3.2}]] {LP1 LP3 LP4 LN0 LN1 LN2 LN3 LN4 LN5}
+# ------------------------------------------------------------------
+#  control block wiring
+# ------------------------------------------------------------------
+# Tail row B1's NT gates run on into the diode row, past the switch that
+# joins NT and NTS.
+bridge NT gate B1 CD
+strap NT  [contact_x XMSN1 1] {SN:track B1:gate}
+
+# clamp pairs to their diodes, and the tail master's feed
+strap NT  [contact_x XMK2A 1] {CK:track CD:gate}
+strap NKS [contact_x XMK0A 1] {CK:track CD:gate}
+strap NY  [contact_x XMK2B 0] {CF:track CK:track}
+
+# feedback and loop nodes
+strap FB  [contact_x XMF1B 0] {CF:gate CL:track}
+strap LS  [contact_x XMF3 0]  {CF:track CP:track}
+strap NL  [contact_x XML3 0]  {CP:track CL:track}
+
+# supply of the FB mirrors, and the power-up switch's gate
+strap VDD [ring_x CF_dummy8 1] {CF AR}
+strap POR [finger_x XMSU 0] [list CL:gate @[bus_y 0]]
 
 # ------------------------------------------------------------------
 #  power-on block wiring
@@ -1058,25 +1336,18 @@ strap VSS $x_west {ND2D}
 strap PY    $x_west    {PD4A PS NS}
 strap PX    [por 2.17] {PS NS ND2A}
 strap PZ    [por 4.8]  {PS NS}
-strap POR   [por 6.93] {PS NS}
+strap POR   [por 6.93] [list PS NS @[bus_y 0]]
 strap PTS   [por 10.3] {PS A1:gate}
-strap RHB   [por 12.0] {PS NS}
+strap RHB   [por 12.0] [list PS @[bus_y 2]]
 strap ITAIL [por 13.0] {PS A2}
-strap RH    [por 14.2] {PS NS}
+strap RH    [por 14.2] [list PS @[bus_y 1]]
+bus POR [bus_y 0] [list [finger_x XMSU 0] [por 6.93]]
+bus RH  [bus_y 1] [list [lane RH] [por 14.2]]
+bus RHB [bus_y 2] [list [lane RHB] [por 12.0]]
 
-# supplies of the block, and the stacks' gates
-strap VSS [por 17.3] {LN0 LN5 PD4D:gate PD4C:gate PD4B:gate PD4A:gate NS:track ND2A:ring ND2B:ring ND2C:ring ND2D:ring B2}
-strap VDD [por 18.1] {ND2A:gate ND2B:gate ND2C:gate ND2D:gate PS:track PD4D:ring PD4C:ring PD4B:ring PD4A:ring A2}
-
-# loop nets to the lane on m4
-strap LS  [por 9.2]   [list NS @[bus_y 0]]
-strap NL  [por 10.49] [list NS @[bus_y 1]]
-strap NT  [por 15.3]  [list NS @[bus_y 2]]
-strap NTS [por 13.0]  [list NS @[bus_y 3]]
-bus LS  [bus_y 0] [list [lane 3] [por 9.2]]
-bus NL  [bus_y 1] [list [lane 4] [por 10.49]]
-bus NT  [bus_y 2] [list [lane 9] [por 15.3]]
-bus NTS [bus_y 3] [list [lane 10] [por 13.0]]
+# supplies of the block and the stacks' gates
+strap VSS [por 17.3] {PD4D:gate PD4C:gate PD4B:gate PD4A:gate NS:track ND2A:ring ND2B:ring ND2C:ring ND2D:ring CL}
+strap VDD [por 18.1] {ND2A:gate ND2B:gate ND2C:gate ND2D:gate PS:track PD4D:ring PD4C:ring PD4B:ring PD4A:ring AR}
 
 # ------------------------------------------------------------------
 #  pins, in the schematic's port order
@@ -1099,10 +1370,11 @@ pin DNP   8  NU1 -1 $x_left
 pin DNN   9  NU1 -1 $x_left
 pin DPP   10 PU1 -1 $x_left
 pin DPN   11 PU1 -1 $x_left
-pin ICN   12 B2  -1 $x_left
-pin ICP   13 B4  -1 $x_left
+pin ICN   12 CD   1 $x_right
+pin ICP   13 B6  -1 $x_left
 
 check_wiring
+check_stages
 draw_tracks
 
 # ------------------------------------------------------------------

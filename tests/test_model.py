@@ -108,8 +108,8 @@ def test_fit_tells_ranges_apart():
 
 def test_dac_law_at_the_design_centre_and_ends():
     assert model_fit.code_ratio(16) == pytest.approx(1.0)
-    assert model_fit.code_ratio(0) == pytest.approx(30 / 46)
-    assert model_fit.code_ratio(31) == pytest.approx(61 / 46)
+    assert model_fit.code_ratio(0) == pytest.approx(32 / 48)
+    assert model_fit.code_ratio(31) == pytest.approx(63 / 48)
 
 
 # ------------------------------------------------------------------

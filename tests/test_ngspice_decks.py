@@ -31,6 +31,21 @@ def test_gm_cm_deck(tmp_path, cases, run_post, figures_of):
     assert figures["var_pct"] == pytest.approx(24.025, abs=1e-4)
 
 
+def test_cm_samples_on_ramp(tmp_path, cases, run_post, figures_of):
+    deck = tmp_path / "cm_samples.sp"
+    include = cases.parent.parent / "benches" / "cm_samples.inc"
+    text = (cases / "decks" / "cm_samples.sp").read_text()
+    deck.write_text(text.replace(".include cm_samples.inc", f'.include "{include}"'))
+    folder = simulate(deck, tmp_path / "run")
+    figures = figures_from(run_post, figures_of, "wgmeas.post_gm_cm", folder)
+    # the CM-driven offset cancels; without the straddling mean the ramp
+    # would read 100 - 2 x 2 uA/V x 25 mV / 10 mV = 90 uS
+    assert figures["gm_mid_us"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["gm_min_us"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["gm_max_us"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["var_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
 def test_thd_deck(tmp_path, cases, run_post, figures_of):
     folder = simulate(cases / "decks" / "thd.sp", tmp_path / "run")
     figures = figures_from(run_post, figures_of, "wgmeas.post_thd", folder)

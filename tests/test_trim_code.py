@@ -57,7 +57,7 @@ def test_map_law(rng):
     steps = np.diff(ratios) / ratios[:-1]
     assert np.all(steps > 0)
 
-    # the DAC's reach about code 16 and steps near 0.58/(30 + code)
+    # the DAC's reach about code 16 and steps near 0.58/(32 + code)
     assert 0.74 < ratios[0] < 0.79
     assert 1.14 < ratios[31] < 1.19
     assert np.all(steps[4:] < 0.02)

@@ -37,6 +37,7 @@ ROWS = [
     ("function_ocm", "func", 30, "max", "function_ocm (mV)"),
     ("startup_ocm", "startup", 5, "max", "startup_ocm (us)"),
     ("startup_gm_top", "startup", 2, "max", "startup_gm_top (%)"),
+    ("startup_late_settle", "startup", 5, "max", "startup_late_settle (us)"),
 ]
 
 

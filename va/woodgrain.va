@@ -17,7 +17,7 @@ module woodgrain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IREF, RANGE,
     // ------------------------------------------------------------------
     //  bias and digital pins
     // ------------------------------------------------------------------
-    parameter real n0     = 30         from [0:inf);    // -    DAC units always on
+    parameter real n0     = 32         from [0:inf);    // -    DAC units always on
     parameter real iref0  = 1.011e-05  from (0:inf);    // A    IREF pin current of the design centre
     parameter real rin    = 2.155e+05  from (0:inf);    // Ohm  IREF input resistance
     parameter real vlogic = 0.5        from (0:1);      // -    digital threshold, share of VDD

@@ -9,7 +9,7 @@ from wgmeas.table import DataError
 
 # The DAC law is not fitted. N0 is the count of always-on unit devices
 # in wg_bias and must follow that cell.
-N0 = 30
+N0 = 32
 MID_CODE = 16
 
 

@@ -42,6 +42,10 @@ let points = floor((vdd - 0.2)/0.05 + 0.5) + 2
 let tstop = 1u + (points - 1)*1u + 0.1u
 tran 100n $&tstop 0 100n
 
+* These sweeps have no mismatch, so the output offset does not move with
+* the CM, and each positive sample keeps the negative one that follows
+* it, which is how the model fit reads a point.
+let one_cm = 0
 let sample_start = 0
 let isample = i(vsense)
 .include benches/cm_samples.inc

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * The model command puts the corner's header, the cells and .param code
 * in front of this text. Input CM stays at VDD/2 throughout. IREF's pin
-* current is read from the fixture's source and resistor.
+* current is the drain current of the fixture's mirror output XMREF.
 
 .include benches/fixture.spice
 .csparam vdd={vdd}
@@ -29,7 +29,7 @@ Icmn   0     outn  pwl(0 0 7u 0 7.01u {0.25u*(1 + 3*rng)})
 
 .control
 set num_threads=1
-save i(vsense) v(outp) v(outn) v(vcm) v(iref) @iref[current] @rref[i]
+save i(vsense) v(outp) v(outn) v(vcm) v(iref) @m.xmref.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 8u 0 100n
 
 * late in each microsecond
@@ -43,9 +43,8 @@ meas tran ocm_idle find v(outp)   at=1.9u
 meas tran ocm_push find v(outp)   at=7.9u
 meas tran vcm_pin  find v(vcm)    at=1.9u
 meas tran v_iref   find v(iref)   at=1.9u
-meas tran i_src    find @iref[current] at=1.9u
-meas tran i_rref   find @rref[i]  at=1.9u
-let i_pin = i_src + i_rref
+meas tran i_ref    find @m.xmref.msky130_fd_pr__pfet_g5v0d10v5[id] at=1.9u
+let i_pin = abs(i_ref)
 echo "i_idle = $&i_idle"
 echo "i_vs_pos = $&i_vs_pos"
 echo "i_vs_neg = $&i_vs_neg"
