@@ -101,6 +101,35 @@ open item stands in the list of section 9.
 
 {{ parameters }}
 
+The mismatch yield was recorded once outside CI by ``make mismatch-yield``
+of 2026-12-25 started at 17:33, at tt on the extracted wg_input of this
+design, with YIELD_SAMPLES = 100, so seeds 10001 to 10100 in each range
+(the 200-sample record has not been run). The table counts the samples
+whose gm variation over input common mode is within the 15 % of
+gm_flat_mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Samples
+     - Within 15 %
+     - Mean (%)
+     - Standard deviation (%)
+     - Worst (%), seed
+   * - 25 uS
+     - 100
+     - 100
+     - 7.97
+     - 1.28
+     - 11.67, 10026
+   * - 100 uS
+     - 100
+     - 100
+     - 7.52
+     - 1.18
+     - 10.52, 10026
+
 5  Curves
 =========
 
@@ -185,8 +214,8 @@ input, limited smoothly at the largest output current of the transistors.
 Each output has an output conductance, and the output common mode is held
 at VCM. gm against input common mode is the sum of the P pair's and the N
 pair's shares, each with a smooth handover, and the code enters through
-the DAC law I_T = (3/16) IREF (N0 + code)/(N0 + 16) with a fitted
-exponent. The analog block of {{ model_source }} follows.
+the fixed DAC law I_T = (3/16) IREF (N0 + code)/(N0 + 16) with N0 = 32,
+and the pair-law exponents are fitted. The analog block of {{ model_source }} follows.
 
 {{ model_equations }}
 

@@ -193,8 +193,8 @@ from run W3 unless the row names another run.
        27.5 %. The clamp comparator XMK1 is the most
        sensitive device and must stay small for the speed of the control
        (doc/failures, mismatch at the handover).
-     - gm_flat_mismatch, 20 samples in each range (open, three attempts
-       recorded).
+     - gm_flat_mismatch, 20 samples in each range: met since the N
+       command path was rebuilt (section 4, row 14a).
    * - 10
      - Mirrors sized to the budget make the gm control too slow.
      - serious
@@ -211,7 +211,10 @@ from run W3 unless the row names another run.
      - Trim steps too coarse for the one-measurement procedure.
      - serious
      - N0 = 30 on a reference of N0 + 16 units, so code 16 still gives
-       (3/16) IREF. The step at the code that the procedure picks is at
+       (3/16) IREF; N0 = 32 since the rebuilt gm control raised gm at
+       mid-supply (doc/failures, trim step over 2 % at ff_cold), with
+       trim_step at most 1.91 % at ff_cold in the run named there. The
+       W3 figures that follow are those of N0 = 30. The step at the code that the procedure picks is at
        most 1.92 % (ff_cold, high range), and the DAC reaches gm factors
        of 0.78 to 1.16 about code 16 at tt. Lowering the design centre
        instead slowed the gm control at ss_cold past gm_loop_settle
@@ -246,3 +249,211 @@ from run W3 unless the row names another run.
        corners still miss it (34.4 and 35.2 mV).
      - function_ocm at every corner; the open item
        ``crossing_function_ocm``.
+
+4  Findings on the landed design of run W3
+==========================================
+
+A reading of run W3's design and its operating points raised the cases
+below. Each has its fix as built and the run or test that covers it;
+figures are from run W4 (the whole sign-off named in the README) unless
+the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 14a
+     - The matching budget had no line for the clamp comparison, and the
+       control path did not run at several times I_T: the N-only
+       plateau current had a sigma of 12 % and 15 of 40 samples
+       exceeded 15 %.
+     - serious
+     - FB carries the unit's whole I_N through three-part mirrors of 16
+       to 32 um2 a part, the N-tail master and tails are 1:1 parts, and
+       the clamp is a series device (XMK2) whose gate comes from a copy
+       of itself over a copy of the master at 3 x 17/16 I_T, so no
+       comparator node remains (doc/failures, N command path too coarse
+       for matching). The worst of the 40 sign-off samples is
+       given in the README for run W4.
+     - gm_flat_mismatch; make mismatch-yield (100 of 100 within 15 % in
+       each range, worst 11.67 %).
+   * - 14b
+     - Impact ionisation in XMK1, XMK1B (23 to 30 % of drain current) and
+       XMK4 (4.5 to 9.5 %) at ff_hot.
+     - serious
+     - XMK1 and XMK1B are gone, and XMK4 now sits above the series
+       device XMK2 with L = 4 um. An operating point of the whole
+       circuit at ff_hot (3.6 V, 85 C, high range, code 16, input CM
+       0.1, 1.8, 2.2, 2.6 and 3.5 V; scratch deck on the schematic,
+       2026-12-25) gives at most 0.44 % of drain current into the
+       substrate for any wg_input device (XMI2, an inverter device
+       that carries no current), and at most 0.04 % for every device
+       that carries bias current.
+     - the operating point named; not a row.
+   * - 14c
+     - P-tail headroom at ss_cold: the handover starts at VDD/2.
+     - moderate
+     - Not mended. Widening the tails changed the P current at VDD/2 by
+       0.5 %, because the pair's source-gate voltage leaves the tails
+       about 0.1 V (doc/failures, P tails out of saturation at VDD/2 at
+       ss_cold). The equal-current point of the handover, which gmstep
+       finds, lies at 2.15 V at tt, 1.73 V at ss_cold, 1.90 V at
+       ss_hot (schematic runs of 2026-12-25); the handover spans about
+       0.2 V below and 0.2 V above it. The finding 1 text of 1.8 to
+       2.1 V holds at tt only.
+     - trim_error at ss_cold; the open item ``p_tail_headroom``.
+   * - 14d
+     - Wiring on the control nodes: NL 35 fF, LS 91 fF, CQ 36 fF, NT
+       42 fF, FB 26 fF, mostly long lanes.
+     - moderate
+     - The control devices form one block beside the loop with rows
+       of one group each, and the build fails if a gate net runs within
+       0.8 um (m2) or 1.0 um (m3) of its own stage's drain. CQ is gone.
+       The extracted nodes hold FB 33.5 fF, NL 19.8 fF, LS 67.3 fF,
+       NT 39.9 fF and NY 20.3 fF, of which about half is inside the
+       kit's device cells and the LS n-well, so 15 fF is not reached.
+     - signoff extract of wg_input; the open item ``control_wiring``.
+   * - 14e
+     - Five placement faults: the FB mirror and clamp not
+       common-centroid, XMRC, XMPR and XMRD not symmetric, row B2 not
+       centred, the replica not interleaved with pair 1 and XMRP0 and
+       XMRP1 in one part each, ML3 turned against ML2.
+     - moderate
+     - The PMOS FB row is F2 K4 K4 F3 F2 F2 K4 between dummies, the
+       clamp pairs K2 K0 K0 - K2 K2 K0, the diodes K5 K7 K7 CN K5 K5 K7,
+       each with its centroids on one x (the build checks them), the
+       reference row has XMRC, XMPR and XMRD symmetric with the clamp
+       references and unit-1 tails beyond, the tail rows are centred on
+       the arrays' axis with the units interleaved, the replica and
+       pair 1 are ABBA across rows PU1 and PR, XMRP0 and XMRP1 are two
+       parts each placed ABBA, and ML3 is drawn as ML2. One procedure
+       draws the P and N unit rows.
+     - DRC, LVS and input_gm_flat of the analog configuration; the
+       layout fault ``input_crossed_gates``.
+   * - 14f
+     - The bench fed IREF from an ideal source on the ramped supply, so
+       the pin sat at 1.18 V at VDD = 0.165 V.
+     - moderate
+     - The fixture feeds both IREF pins through a PMOS mirror of kit
+       devices on VDD (ratio within 0.71 % at every corner). startup
+       now takes each final value from an operating point at the same
+       input CM and prints the late-IREF settling time.
+     - startup_ocm, startup_late_settle (project row, 5 us) and the
+       other start-up rows.
+   * - 14g
+     - Found in this work: the CM-sweep benches paired samples 25 mV of
+       CM apart, so a mismatched sample's offset drift across the
+       handover entered gm at 2.5 times its slope (a sample read 20.0 uS
+       where two operating points gave 25.85 uS).
+     - serious
+     - benches/cm_samples.inc interpolates the negative sample to the CM
+       of each positive one (doc/failures, gm read low on the CM ramp).
+       The model bench keeps the old pairing, which its fit reads and
+       which no offset drift disturbs without mismatch.
+     - tests/test_ngspice_decks.py (a current with a CM-driven offset
+       reads 100 uS, where the old pairing reads 90 uS).
+
+5  Review of the changed gm control
+===================================
+
+The rebuilt N command path was read against the specification and the
+plan by a reviewer who had no part in it, with hand calculation and
+scratch simulations (40 threshold-offset samples a range at tt, DC
+sweeps at five corners, the project's gmstep, startup and gm_cm decks on
+the schematic). Its findings and the action taken are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - The 50 mV/us ramp lags the N command by 10 to 18 mV in the
+       handover, so the ramp reads 8.1 % where a DC sweep gives 5.9 %
+       (tt, stage alone).
+     - moderate
+     - Not changed. The locked rows are judged on the ramp as it is,
+       and gm_flat holds at every corner with the lag included.
+     - gm_flat, gm_flat_mismatch.
+   * - R2
+     - The N-only plateau does not track temperature: N-only over
+       P-only gm is 0.905 at ss_hot and 1.00 at the cold corners.
+     - moderate
+     - Not changed; the landed design behaved the same. The hot corners
+       set the plateau as the minimum of gm_flat (the worst corner of
+       run W4 is named in the README).
+     - gm_flat at every corner.
+   * - R3
+     - The clamp knee gives a peak whose top 1 % is about 25 mV wide,
+       narrower than the sweep's 50 mV pitch.
+     - minor
+     - Not changed. The sweep pitch is the bench's own and is kept.
+     - gm_flat.
+   * - R4
+     - XMF3 at W/L = 1 leaves 0.048 V of margin at ss_cold, and ML2 is
+       7 % low inside the handover at code 31.
+     - minor
+     - Built: XMF2, XMF3 and XMK4 are W = 8, L = 4. It also mended a
+       model_agreement miss at ss_cold (doc/failures, model agreement
+       lost at ss_cold).
+     - model_agreement at ss_cold.
+   * - R5
+     - Unequal drain voltages give the N command a gain of 1.038 at
+       ss_cold and 1.077 at ff_hot.
+     - minor
+     - Not changed; under 1 point of gm variation.
+     - gm_flat at every corner.
+   * - R6
+     - The matching budget no longer describes the design: the N
+       command's sigma is 5.9 to 10.3 %, but gm's sensitivity to it is
+       0.22, not 1.25.
+     - minor
+     - The 40 sign-off samples and the yield record are the check.
+     - gm_flat_mismatch, make mismatch-yield.
+
+Checked and found sound by the same review: headroom of every stage at
+ss_cold and 3.0 V, the clamp level (3.11 to 3.22 I_T over the corners)
+and its sigma (2.6 to 2.8 %), impact ionisation at ff_hot, CM steps
+within 1 us, and start-up with no new zero-current state.
+
+6  Review findings 14 to 18 of the plan
+=======================================
+
+The third review of the plan added five findings. Their state is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Finding
+     - State
+   * - 14
+     - cmfb_offset as first written could not be met.
+     - Open: wg_cmfb is not drawn (open item ``wg_cmfb``).
+   * - 15
+     - The replica line of the matching budget was 1.4 to 1.9 %.
+     - The rebuilt path meets gm_flat_mismatch with the replica as it
+       was; covered by gm_flat_mismatch and make mismatch-yield.
+   * - 16
+     - A 3-degree excess-phase target contradicts the pair area.
+     - Open: the gm_ac bench is not built (open item ``gm_ac``).
+   * - 17
+     - The I_T side of the clamp comparison cannot run at a high
+       overdrive.
+     - The comparison is gone. The clamp level comes from XMRK, XMK0
+       and XMK7, static devices of 68 and 32 um2 a part, and its sigma
+       is 2.6 to 2.8 % of current (section 5); covered by
+       gm_flat_mismatch and startup_ocm.
+   * - 18
+     - fold_gain read 6 dB high as first worded.
+     - Open: wg_fcasc is not drawn (open item ``wg_fcasc``).

@@ -86,14 +86,14 @@ The planted faults of run W3 are listed below.
 | dac_bit3_half | the DAC's bit 3 with half its units | model_agreement_tt | 9.30 / 9.35 % |
 | input_crossed_gates (wg_input.toml) | the gates of one unit pair crossed in the layout | LVS of the analog configuration | mismatch found |
 
-The trim DAC now has N0 = 30 always-on units on a reference of N0 + 16 units, so code 16 still gives (3/16) IREF and every step at the codes that the corners select is under 2 % of gm (trim_step). With N0 = 13 a half MSB took 28 % of the mid-code current and function_tt caught it; with N0 = 30 it takes 17 % and moves gm by 6.6 and 7.6 %, inside the untrimmed 10 %. The model's DAC law catches the same slip. A first attempt lowered the design centre instead of raising N0 and slowed the gm control at ss_cold past gm_loop_settle (doc/failures, design centre lowered). The output CM error at 3.6 V came from impact ionisation in the CMFB's output mirror, whose drain voltage a series diode now lowers (doc/failures, output common mode low at 3.6 V).
+The gm control's N command now runs at the unit's whole I_N: FB is fed by three copies of the loop diode ML5, its PMOS mirror (XMF2, XMF3, XMK4, W = 8 um, L = 4 um) and the N-tail master are built of matched parts, and the clamp is a series device XMK2 whose gate comes from copies of itself and of the master at 3 x 17/16 I_T, so no comparator node remains. In run W3 the N-only plateau current had a sigma of 12 % and 15 of 40 samples exceeded 15 % (doc/failures, N command path too coarse for matching). The CM-sweep benches now pair each positive sample with a negative one interpolated to the same CM, because a mismatched sample's offset drift across the handover had entered gm (doc/failures, gm read low on the CM ramp). The trim DAC has N0 = 32 always-on units on a reference of N0 + 16 units, so code 16 still gives (3/16) IREF and every step at the codes that the corners select is under 2 % of gm (doc/failures, trim step over 2 % at ff_cold). The output CM error at 3.6 V came from impact ionisation in the CMFB's output mirror, whose drain voltage a series diode now lowers (doc/failures, output common mode low at 3.6 V). The benches feed IREF through a PMOS mirror of kit devices on VDD, so that the reference cannot rise above a ramped supply.
 
 The views stand as follows.
 
 | View | woodgrain (top) | wg_input | wg_fcasc | wg_cmfb | wg_bias |
 |---|---|---|---|---|---|
 | Schematic | spice/woodgrain.spice, hand-written | xschem, from cells/wg_input.cir | xschem, with estimated wire loads | xschem, with estimated wire loads | xschem, with estimated wire loads |
-| Layout | not drawn | layout/wg_input.tcl, 95 x 141 um | not drawn | not drawn | not drawn |
+| Layout | not drawn | layout/wg_input.tcl, 127.8 x 143.8 um | not drawn | not drawn | not drawn |
 | DRC | - | clean (KLayout deck and Magic), run W3 | - | - | - |
 | LVS | - | match, run W3 | - | - | - |
 | Extracted simulation | every bench of woodgrain.toml, with the extracted wg_input | every bench of both configurations | - | - | - |
@@ -119,6 +119,7 @@ Each command does its own set-up (pip packages, the xschem start-up folder in HO
 | `make trim-map` | runs gm_code at tt and writes the trim procedure's map, wgmeas/trim_map.csv |
 | `make layout` | runs layout/wg_input.tcl in Magic and writes build/layout/wg_input.gds |
 | `make mismatch` | runs gm_cm in the 20 fixed-seed mismatch samples of each range at the typical corner |
+| `make mismatch-yield` | runs gm_cm at tt in YIELD_SAMPLES (default 200) mismatch samples of each range, seeds 10001 on, outside CI, and writes the count within 15 %, the mean, the standard deviation and the worst to build/mismatch-yield/summary.csv |
 | `make crossings` | runs the shortest bench of each block (input_gm, gm_cm, gmstep, gain, cmfb, func and startup) at the crossing corners of benches/crossings.toml, outside CI, and writes build/crossings/results.md |
 | `make plots`, `make layout-png` | draw doc/plots/gm_cm_tt.png from the gm_cm runs of RUN and doc/plots/wg_input_layout.png from the layout |
 | `make char` | repeats the unit-pair run that sets the tail ratio k |
@@ -136,7 +137,7 @@ A part is trimmed with one measurement: gm at code 16 with the input CM at VDD/2
 | spice/woodgrain.spice | the two top levels, hand-written, with the estimated wire loads between cells; the leaf netlists are built here by xschem |
 | layout/ | the Magic Tcl script that draws wg_input |
 | va/ | the Verilog-A model of woodgrain |
-| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice), the CM-sweep sampling shared by gm_cm, input_gm and the trim body (cm_samples.inc), the trim body, the model bench's decks and the long records in model/, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
+| benches/ | one ngspice deck a bench, the shared drivers and loads (fixture.spice, with IREF fed through a PMOS mirror of kit devices), the CM-sweep sampling shared by gm_cm, input_gm and the trim body (cm_samples.inc), the trim body, the model bench's decks and the long records in model/, the crossing configuration (crossings.toml) and the unit-pair run in char/ |
 | wgmeas/ | measurement code: THD, gm extraction, the trim procedure and its map (trim_code.py, trim_map.csv), the trim and model command benches, the model fit and records, and the post-processing of the decks |
 | signoff/ | the sign-off configurations (woodgrain.toml of kind models, wg_input.toml of kind analog), their locked limits and the list of open items |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -12,4 +12,4 @@ Three attempts are recorded. All runs are `signoff sim signoff/woodgrain.toml gm
 | 2 | as 1, with the clamp comparator and N-tail feed XMK1, XMK4 at W = 16 um, L = 4 um and the clamp reference pair XMK0, XMK2 at W = 16 um, L = 8 um | 27 of 40 | 56.1 % |
 | 3 | as 1, with the FB, NL and clamp devices small again for the speed of the gm control (notes on loop speed and on the slow clamp node), extracted wg_input, run W2 | 10 of 40 | 24.8 % |
 
-Attempt 2 made FB drive four times the gate area at the small N current where the handover starts, and the reference pair's L moved its ratio to XMRK, so gm_flat at tt itself rose to 21 %. Attempt 3 is the built design. The clamp compares two copies of FB that must be small, for speed, and matched to a fraction of a per cent. A clamp that does not engage inside the handover, or a faster control path at a higher current, is the next step. gm_flat_mismatch stays open with the figures of attempt 3.
+Attempt 2 made FB drive four times the gate area at the small N current where the handover starts, and the reference pair's L moved its ratio to XMRK, so gm_flat at tt itself rose to 21 %. Attempt 3 is the built design. The clamp compares two copies of FB that must be small, for speed, and matched to a fraction of a per cent. A clamp that does not engage inside the handover, or a faster control path at a higher current, was the next step. It was built: the N command path now runs at the unit's I_N with a series clamp, and gm_flat_mismatch is met (doc/failures, N command path too coarse for matching).

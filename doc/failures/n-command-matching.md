@@ -4,11 +4,12 @@ In run W3, 15 of the 40 fixed-seed samples of gm_cm at tt exceeded 15 %. The uni
 
 Fix: FB carries the unit's whole I_N (XMF1A-C against ML5), so its PMOS mirror and the N-tail master run at three times the current at 16 um2 a part, and the clamp became a series device. XMK2 sits between the FB copy XMK4 and the master diode XMK5. Its gate comes from a stack of the same devices at 3 x 17/16 I_T (XMRK, XMK0 over XMK7), so it is in triode below that current and saturates at it, and no comparator node remains. The N tails are W = 2 um, L = 4 um parts of the master's own size.
 
-Two attempts are recorded, both on the schematic of wg_input (`signoff sim` of scratch copies, 2026-12-25).
+Three attempts are recorded, the first two on the schematic of wg_input (`signoff sim` of scratch copies, 2026-12-25).
 
 | Attempt | Sizes | gm_cm at tt, no mismatch | 40 samples |
 |---|---|---|---|
 | 1 | ML5 and XMF1 W = 3, L = 6; FB PMOS W = 6, L = 4; tails and master W = 4, L = 8; ML3, ML4 and XMRK as before | 11.5 and 13.4 % | worst 14.7 % in a DC sweep of wg_input alone |
 | 2 | ML5 and XMF1 W = 2, L = 6; FB PMOS W = 4, L = 4; tails and master W = 2, L = 4; ML3 W = 2 um, ML4 W = 1.5 um, XMRK W = 17 um | 5.9 and 5.7 % | 0 of 40 over 15 %, worst 10.4 % |
+| 3 | as 2, with the FB PMOS at W = 8, L = 4 (note on model agreement at ss_cold), drawn and extracted | see the README's run | 100 of 100 within 15 % in each range in make mismatch-yield |
 
-Attempt 1 matched but lagged the 50 mV/us ramp. At CM 2.05 V the phase of NT against the input CM was -14 degrees at 100 kHz, against -7 degrees in run W3's design, because NT carried 32 um2 tail parts. The DC sweep of the same sizes gave 8.9 %, so the transient lost 4.5 points to the lag. Attempt 2 cut the gate area on NL, FB and NT by a half to a quarter and re-centred ML3, ML4 and the clamp level on the transient sweep. Its 40 samples are counted with the sampling of the note on offset drift on the CM ramp. The figures of the drawn cell are those of the whole run named in the README.
+Attempt 1 matched but lagged the 50 mV/us ramp. At CM 2.05 V the phase of NT against the input CM was -14 degrees at 100 kHz, against -7 degrees in run W3's design, because NT carried 32 um2 tail parts. The DC sweep of the same sizes gave 8.9 %, so the transient lost 4.5 points to the lag. Attempt 2 cut the gate area on NL, FB and NT by a half to a quarter and re-centred ML3, ML4 and the clamp level on the transient sweep. Its 40 samples are counted with the sampling of the note on offset drift on the CM ramp. Attempt 3 is the built design. The figures of the drawn cell are those of the whole run named in the README.
