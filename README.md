@@ -41,49 +41,56 @@ The top-level subcircuit `woodgrain` has these ports, in this order. `woodgrain_
 
 Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice, xschem, Magic and OpenVAF). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints first.
 
-Run W3 is `make test` of 2026-12-25 started at 11:11: the pytest suite, then `signoff run` of both configurations. It took 18 min 12 s of wall time on 8 cores (from its log: real 18m12s, user 121.7 min). The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. In the models configuration signoff/woodgrain.toml 21 of its 22 spec items passed, and the one that failed is the open row gm_flat_mismatch. Three of its four planted faults were caught. The fourth, the DAC's most significant bit with half its units, is no longer caught by function_tt since the DAC has N0 = 30 (below), and the run ended in SIGNOFF FAIL for that alone, because the miss was not yet on the list of open items. It was then listed there as `woodgrain:faults:dac_msb_half`. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every transistor figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone, and model_agreement compares the Verilog-A model with those transistors.
+Run W4 is `.ci/run` (which calls `make test`) on a clean clone of commit 33c47a6 with an empty HOME, started 2026-12-25 at 18:04: the pytest suite (431 tests), then `signoff run` of both configurations. It took 32 min 50 s of wall time on 8 cores from start to finish of make test (build/test/run.txt: wall_s = 1970; time of .ci/run: real 33m02s, user 230.5 min), which is over the 25 minutes that the architecture allows, and stands in signoff/pending as `signoff_wall_time`. The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. In the models configuration signoff/woodgrain.toml all 23 spec items passed, gm_flat_mismatch among them: the 40 fixed-seed samples at tt are all within 15 %, the worst 10.4 % (sample 4, low range). Three of the four planted faults were caught; the fourth, dac_msb_half, is a listed miss (below), so the models configuration ended in SIGNOFF OPEN. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every transistor figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone, and model_agreement compares the Verilog-A model with those transistors.
 
-The table gives the figures of run W3 at tt (low range / high range, the worst value at tt where a bench prints several) and the worst value over the five corners. The datasheet (doc/datasheet.rst, built by `make datasheet` from run W3) gives the minimum, typical and maximum of every row.
+The table gives the figures of run W4 (build/signoff/woodgrain/spec/values.csv of that run): the worst value at tt in each range (low / high), and the worst value over the five corners with where it fell. Every row is met. The datasheet template (doc/datasheet.in.rst) was updated, but doc/datasheet.rst itself was not rebuilt from run W4 and still holds run W3's figures.
 
-| Row | Limit | tt, 25 uS / 100 uS | Worst corner | Status | Source |
-|---|---|---|---|---|---|
-| gm_flat | at most 15 % | 7.1 / 7.4 % | 13.2 % (ff_hot, low range) | met | extracted wg_input |
-| gm_flat_mismatch | at most 15 % | worst sample 27.5 / 24.6 % | - | open: 15 of 40 samples over | extracted wg_input |
-| gm_flat_stretch | at most 8 % (stretch) | 7.1 / 7.4 % | - | met at tt | extracted wg_input |
-| gm_flat_tt (project) | at most 15 % at tt | 7.1 / 7.4 % | - | met | extracted wg_input |
-| input_gm_flat | at most 15 % | 8.1 / 9.0 % | 14.4 % (ff_hot, low range) | met | extracted wg_input alone |
-| trim_error | at most 2.5 % | 0.15 / 0.27 % | 0.94 % (ff_cold, high range) | met | extracted wg_input |
-| trim_flat (project) | at most 15 % | 7.4 / 8.4 % | 14.7 % (ff_cold, high range) | met | extracted wg_input |
-| trim_step (project) | at most 2 % | 1.30 / 1.27 % | 1.92 % (ff_cold, high range) | met | extracted wg_input |
-| thd | at most 1 % | 0.29 / 0.29 % | 0.46 % (ff_cold, high range) | met | extracted wg_input |
-| dc_gain | at least 50 dB | 66.9 / 65.7 dB | 64.9 dB (ss_hot, high range) | met | extracted wg_input |
-| cmfb_pm | at least 55 deg | 84.9 / 77.1 deg | 74.2 deg (ff_cold, high range) | met | extracted wg_input |
-| startup_ocm | at most 5 us | 1.77 / 2.30 us | 2.65 us (ss_cold, high range) | met | extracted wg_input |
-| startup_gm | at most 2 % | 0.0001 / 0.0004 % | 0.002 % | met | extracted wg_input |
-| startup_gm_top (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % (ff_hot) | met | extracted wg_input |
-| startup_ocm_top (project) | at most 10 mV | 0.14 / 0.39 mV | 0.66 mV (ss_hot) | met | extracted wg_input |
-| startup_late_iref (project) | at most 2 % | 0.56 / 0.56 % | 0.96 % (ff_hot) | met | extracted wg_input |
-| gm_loop_settle | at most 1 us | 0.66 / 0.72 us | 0.87 us (ss_hot, low range) | met | extracted wg_input |
-| gm_loop_handover (project) | at most 1 us | 0.25 / 0.36 us | 0.41 us (ss_hot, high range) | met | extracted wg_input |
-| power | at most 1.2 mW, high range | - / 0.49 mW | - | met | extracted wg_input |
-| function_tt | at most 10 % | 3.9 / 2.7 % | - | met | extracted wg_input |
-| function | at most 30 % | 3.9 / 2.7 % | 23.3 % (ff_cold, low range) | met | extracted wg_input |
-| function_ocm (project) | at most 30 mV | 4.5 / 5.6 mV | 22.2 mV (ff_hot, high range) | met | extracted wg_input |
-| model_agreement | at most 3 % | 2.26 / 2.68 % | 2.84 % (ff_hot, high range) | met | model against extracted wg_input |
-| model_agreement_tt (project) | at most 3 % at tt | 2.26 / 2.68 % | - | met | model against extracted wg_input |
+| Row | Limit | tt, 25 uS / 100 uS | Worst | Where |
+|---|---|---|---|---|
+| gm_flat | at most 15 % | 6.87 / 6.32 | 12 % | ss_hot rng=0 |
+| gm_flat_mismatch | at most 15 % | - / - | 10.4 % | tt rng=0 sample 4 |
+| gm_flat_stretch | at most 8 % | 6.87 / 6.32 | 6.87 % | tt rng=0 |
+| trim_error | at most 2.5 % | 0.384 / 0.531 | 0.929 % | ff_cold rng=1 |
+| thd | at most 1 % | 0.319 / 0.321 | 0.496 % | ss_cold rng=1 |
+| dc_gain | at least 50 dB | 66.8 / 65.6 | 64.8 dB | ss_hot rng=1 |
+| cmfb_pm | at least 55 deg | 84.9 / 77 | 74.1 deg | ff_cold rng=1 |
+| startup_ocm | at most 5 us | 2.26 / 2.97 | 3.4 us | ss_cold rng=1 |
+| startup_gm | at most 2 % | 8.35e-05 / 0.000307 | 0.000307 % | tt rng=1 |
+| gm_loop_settle | at most 1 us | 0.664 / 0.727 | 0.789 us | ss_hot rng=1 |
+| power | at most 1.2 mW | - / 0.5 | 0.5 mW | tt rng=1 |
+| function_tt | at most 10 % | 5.37 / 4.2 | 5.37 % | tt rng=0 |
+| function | at most 30 % | 5.37 / 4.2 | 24.9 % | ff_cold rng=0 |
+| model_agreement | at most 3 % | 2.31 / 2.63 | 2.66 % | ss_cold rng=1 |
+| trim_flat | at most 15 % | 8.2 / 7.67 | 14.5 % | ff_cold rng=1 |
+| trim_step | at most 2 % | 1.32 / 1.28 | 1.91 % | ff_cold rng=1 |
+| gm_flat_tt | at most 15 % | 6.87 / 6.32 | 6.87 % | tt rng=0 |
+| function_ocm | at most 30 mV | 4.25 / 5.16 | 22.4 mV | ff_hot rng=1 |
+| startup_gm_top | at most 2 % | 0.00248 / 0.00371 | 0.0257 % | ff_hot rng=0 |
+| startup_ocm_top | at most 10 mV | 0.23 / 0.59 | 0.85 mV | ss_hot rng=1 |
+| startup_late_iref | at most 2 % | 0.00248 / 0.00371 | 0.023 % | ff_hot rng=0 |
+| startup_late_settle | at most 5 us | 1.7 / 2.62 | 2.97 us | ss_cold rng=1 |
+| gm_loop_handover | at most 1 us | 0.332 / 0.422 | 0.472 us | ss_hot rng=1 |
+| model_agreement_tt | at most 3 % | 2.31 / 2.63 | 2.63 % | tt rng=1 |
 
-gm_flat_stretch, the 8 % stretch row, is met at tt on the extracted input stage (7.4 % in the high range). It is printed and gates nothing. gm_cm at tt from run W3, drawn by `make plots`:
+input_gm_flat, on the extracted wg_input alone in the analog configuration, is met at every corner in run W4. gm_flat_stretch, the 8 % stretch row, is met at tt (6.9 % in the low range); it gates nothing. doc/plots/gm_cm_tt.png still shows run W3's curve:
 
 ![gm against input CM at tt](doc/plots/gm_cm_tt.png)
 
-The planted faults of run W3 are listed below.
+The mismatch yield was recorded once by `make mismatch-yield YIELD_SAMPLES=100` (2026-12-25, started 17:33, about 30 min on 8 cores), at tt on the extracted wg_input of commit 33c47a6, with seeds 10001 to 10100 in each range. The 200-sample record has not been run, and it stands in signoff/pending.
 
-| Fault | Patch | Caught by | Figure in W3 |
+| Range | Samples | Within 15 % | Mean | Standard deviation | Worst (seed) |
+|---|---|---|---|---|---|
+| 25 uS | 100 | 100 | 7.97 % | 1.28 % | 11.67 % (10026) |
+| 100 uS | 100 | 100 | 7.52 % | 1.18 % | 10.52 % (10026) |
+
+The planted faults of run W4 are listed below.
+
+| Fault | Patch | Caught by | Figure in W4 |
 |---|---|---|---|
-| clamp_left_out | the I_N clamp left out, in the schematic and the layout | gm_flat_tt | 30.4 / 33.4 % |
-| dac_msb_half | the DAC's most significant bit with half its units | function_tt: not caught, a listed miss | 6.6 / 7.6 % against 10 % |
-| dac_msb_half_model | the same patch | model_agreement_tt | 19.9 / 20.6 % |
-| dac_bit3_half | the DAC's bit 3 with half its units | model_agreement_tt | 9.30 / 9.35 % |
+| clamp_left_out | the gates of the clamp devices XMK2A-C wired to their drains, in the schematic and the layout | gm_flat_tt | 27.9 / 29.0 % |
+| dac_msb_half | the DAC's most significant bit with half its units | function_tt: not caught, a listed miss | 6.07 / 5.00 % against 10 % |
+| dac_msb_half_model | the same patch | model_agreement_tt | 19.3 / 19.9 % |
+| dac_bit3_half | the DAC's bit 3 with half its units | model_agreement_tt | 9.50 / 9.60 % |
 | input_crossed_gates (wg_input.toml) | the gates of one unit pair crossed in the layout | LVS of the analog configuration | mismatch found |
 
 The gm control's N command now runs at the unit's whole I_N: FB is fed by three copies of the loop diode ML5, its PMOS mirror (XMF2, XMF3, XMK4, W = 8 um, L = 4 um) and the N-tail master are built of matched parts, and the clamp is a series device XMK2 whose gate comes from copies of itself and of the master at 3 x 17/16 I_T, so no comparator node remains. In run W3 the N-only plateau current had a sigma of 12 % and 15 of 40 samples exceeded 15 % (doc/failures, N command path too coarse for matching). The CM-sweep benches now pair each positive sample with a negative one interpolated to the same CM, because a mismatched sample's offset drift across the handover had entered gm (doc/failures, gm read low on the CM ramp). The trim DAC has N0 = 32 always-on units on a reference of N0 + 16 units, so code 16 still gives (3/16) IREF and every step at the codes that the corners select is under 2 % of gm (doc/failures, trim step over 2 % at ff_cold). The output CM error at 3.6 V came from impact ionisation in the CMFB's output mirror, whose drain voltage a series diode now lowers (doc/failures, output common mode low at 3.6 V). The benches feed IREF through a PMOS mirror of kit devices on VDD, so that the reference cannot rise above a ramped supply.
@@ -94,17 +101,17 @@ The views stand as follows.
 |---|---|---|---|---|---|
 | Schematic | spice/woodgrain.spice, hand-written | xschem, from cells/wg_input.cir | xschem, with estimated wire loads | xschem, with estimated wire loads | xschem, with estimated wire loads |
 | Layout | not drawn | layout/wg_input.tcl, 127.8 x 143.8 um | not drawn | not drawn | not drawn |
-| DRC | - | clean (KLayout deck and Magic), run W3 | - | - | - |
-| LVS | - | match, run W3 | - | - | - |
+| DRC | - | clean (KLayout deck and Magic), run W4 | - | - | - |
+| LVS | - | match, run W4 | - | - | - |
 | Extracted simulation | every bench of woodgrain.toml, with the extracted wg_input | every bench of both configurations | - | - | - |
-| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met (run W3) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
+| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met (run W4) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
 | Datasheet | doc/datasheet.rst, from run W3 | its sections 4 to 8 | its sections 4 and 5 | its sections 4 and 5 | its sections 4 to 6 |
 
 The layout of wg_input, drawn by `make layout-png`:
 
 ![layout of wg_input](doc/plots/wg_input_layout.png)
 
-The crossing corners of the specification's ranges were run once with `make crossings` (started 2026-12-25 at 10:30, outside CI, on the design of run W3). doc/crossings.rst records each result. Every row is met at every crossing except function_ocm at two of the fourteen, which stands in signoff/pending. The design failures met on the way, with their causes and fixes, are in doc/failures/, and the design review table is doc/design_review.rst.
+The crossing corners of the specification's ranges were run once with `make crossings` (started 2026-12-25 at 10:30, outside CI, on the design of run W3, before the gm control was rebuilt; they have not been rerun on this design). doc/crossings.rst records each result. Every row was met at every crossing except function_ocm at two of the fourteen, which stands in signoff/pending. The design failures met on the way, with their causes and fixes, are in doc/failures/, and the design review table is doc/design_review.rst.
 
 ## 4 Use
 
