@@ -5,8 +5,12 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+ROOT = str(Path(__file__).resolve().parent.parent)
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from wgmeas import table  # noqa: E402
 
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 DIVIDER = re.compile(r"(?<!\\)\|")
@@ -19,23 +23,13 @@ class StatusError(Exception):
 def row_names(config):
     """Table label (the row's about, else its name) to row names."""
     names = {}
-    pending = [Path(config)]
-    seen = set()
-    while pending:
-        path = pending.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise StatusError(f"{path}: {error}") from None
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            pending.append(Path(name))
-        for spec in data.get("spec", []):
-            label = spec.get("about", spec["name"])
-            names.setdefault(label, []).append(spec["name"])
+    try:
+        for data in table.config_tables(config):
+            for spec in data.get("spec", []):
+                label = spec.get("about", spec["name"])
+                names.setdefault(label, []).append(spec["name"])
+    except table.DataError as error:
+        raise StatusError(str(error)) from None
     return names
 
 

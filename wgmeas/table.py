@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import math
 import os
+import tomllib
 
 import numpy as np
 
@@ -126,3 +127,24 @@ def read_meta(path):
     if not values:
         raise DataError(f"{path}: file is empty")
     return Meta(values, path)
+
+
+def config_tables(config):
+    """Each TOML file of a sign-off configuration, its includes followed."""
+    pending = [str(config)]
+    seen = set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise DataError(f"{path}: file not found") from None
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DataError(f"{path}: {error}") from None
+        include = data.get("include", [])
+        pending.extend([include] if isinstance(include, str) else include)
+        yield data

@@ -6,12 +6,11 @@ import csv
 import math
 import os
 import re
-import tomllib
 from collections import namedtuple
 
 import numpy as np
 
-from wgmeas import script
+from wgmeas import script, table
 from wgmeas.table import DataError
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -28,22 +27,7 @@ Sample = namedtuple("Sample", "corner rng seed value")
 # ------------------------------------------------------------------
 def find_row(config, name):
     """The [[spec]] table of row name, searched through the includes."""
-    pending = [config]
-    seen = set()
-    while pending:
-        path = pending.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise DataError(f"{path}: file not found") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DataError(f"{path}: {error}") from None
-        include = data.get("include", [])
-        pending.extend([include] if isinstance(include, str) else include)
+    for data in table.config_tables(config):
         for spec in data.get("spec", []):
             if spec.get("name") == name:
                 return spec
