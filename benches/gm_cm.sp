@@ -9,8 +9,9 @@
 * Supply and inputs. A DC sweep of this circuit needs gmin stepping at
 * every point under the simulator's HSPICE mode, so the CM is ramped in
 * a transient at 50 mV/us while the differential input toggles +/-5 mV
-* every 0.5 us. The gm loop settles within 0.5 us, so each half period
-* ends on a settled pair of currents.
+* every 0.5 us. The gm control lags this ramp through the handover, so
+* the samples there read the handover's dip and peak below their static
+* values.
 Vdd    vdd   0     {vdd}
 Vcm    cms   0     pwl(0 0.1 1u 0.1 {1u + (vdd-0.2)/50k} {vdd-0.1})
 Vid    vid   0     pulse(5m -5m 0.49u 10n 10n 0.49u 1u)

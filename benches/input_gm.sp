@@ -16,8 +16,7 @@ Rrh    rhs   rh    1k
 Rrhb   rhbs  rhb   1k
 
 * Inputs as in the gm_cm bench. The CM ramps at 50 mV/us while the
-* differential input toggles +/-5 mV every 0.5 us, and each half period
-* ends on settled currents.
+* differential input toggles +/-5 mV every 0.5 us.
 Vcm    cms   0     pwl(0 0.1 1u 0.1 {1u + (vdd-0.2)/50k} {vdd-0.1})
 Vid    vid   0     pulse(5m -5m 0.49u 10n 10n 0.49u 1u)
 Ep     inps  cms   vid 0  0.5

@@ -135,8 +135,13 @@ gm_flat_mismatch.
 
 {% if gm_cm %}
 The curves of gm against input common mode at code 16 are shown below at
-every corner. Each is taken from a slow CM ramp with the input toggled by
-+/-5 mV.
+every corner. gm_flat, gm_flat_tt, gm_flat_stretch, trim_flat and
+input_gm_flat, and the curves of gm against input common mode, are read
+on a CM ramp of 50 mV/us with the input toggled by +/-5 mV every 0.5 us.
+The gm control lags this ramp through the handover, so they read the
+handover's dip and peak low and understate the static variation. The
+understatement is largest at the cold corners in the high range, where
+the static variation comes close to the limit.
 
 {{ figure_gm_cm }}
 {% else %}
@@ -186,6 +191,11 @@ known when it is trimmed. The map is held in {{ trim_map_path }}.
 
 {{ trim_map }}
 
+The code holds gm at its target only at the supply and temperature at
+which gm was measured. At a fixed code, gm moves with temperature and
+supply by much more than the trim's accuracy, so the code is found again
+where they change.
+
 The command refuses each of the following with a one-line error and exit
 status 2:
 
@@ -222,6 +232,8 @@ and the pair-law exponents are fitted. The analog block of {{ model_source }} fo
 The model bench fits the parameters at each corner and range from
 transistor runs, then compares the model with the transistors over the
 input common-mode sweep at codes 0, 16 and 31 (the row model_agreement).
+model_agreement is judged against the transistors on the same CM ramp,
+so the model follows the ramped reading through the handover.
 The fitted parameters of the low range are given below.
 
 {{ model_params_low }}

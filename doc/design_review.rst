@@ -357,6 +357,14 @@ the row names another run.
        which no offset drift disturbs without mismatch.
      - tests/test_ngspice_decks.py (a current with a CM-driven offset
        reads 100 uS, where the old pairing reads 90 uS).
+   * - 14h
+     - gm_flat and its curves are read on a 50 mV/us CM ramp that the gm
+       control lags through the handover, understating the static
+       variation.
+     - moderate
+     - Stated in the README and datasheet. A static reference is not
+       built.
+     - none
 
 5  Review of the changed gm control
 ===================================

@@ -47,7 +47,7 @@ The table gives the figures of run W4 (build/signoff/woodgrain/spec/values.csv o
 
 | Row | Limit | tt, 25 uS / 100 uS | Worst | Where |
 |---|---|---|---|---|
-| gm_flat | at most 15 % | 6.87 / 6.32 | 12 % | ss_hot rng=0 |
+| gm_flat | at most 15 % | 6.87 / 6.32 | 12 % | - |
 | gm_flat_mismatch | at most 15 % | - / - | 10.4 % | tt rng=0 sample 4 |
 | gm_flat_stretch | at most 8 % | 6.87 / 6.32 | 6.87 % | tt rng=0 |
 | trim_error | at most 2.5 % | 0.384 / 0.531 | 0.929 % | ff_cold rng=1 |
@@ -71,6 +71,8 @@ The table gives the figures of run W4 (build/signoff/woodgrain/spec/values.csv o
 | startup_late_settle | at most 5 us | 1.7 / 2.62 | 2.97 us | ss_cold rng=1 |
 | gm_loop_handover | at most 1 us | 0.332 / 0.422 | 0.472 us | ss_hot rng=1 |
 | model_agreement_tt | at most 3 % | 2.31 / 2.63 | 2.63 % | tt rng=1 |
+
+gm_flat, gm_flat_tt, gm_flat_stretch, trim_flat and input_gm_flat, and the curves of gm against input common mode, are read on a CM ramp of 50 mV/us with the input toggled by +/-5 mV every 0.5 us. The gm control lags this ramp through the handover, so they read the handover's dip and peak low and understate the static variation. The understatement is largest at the cold corners in the high range, where the static variation comes close to the limit.
 
 input_gm_flat, on the extracted wg_input alone in the analog configuration, is met at every corner in run W4. gm_flat_stretch, the 8 % stretch row, is met at tt (6.9 % in the low range); it gates nothing. doc/plots/gm_cm_tt.png still shows run W3's curve:
 
@@ -104,7 +106,7 @@ The views stand as follows.
 | DRC | - | clean (KLayout deck and Magic), run W4 | - | - | - |
 | LVS | - | match, run W4 | - | - | - |
 | Extracted simulation | every bench of woodgrain.toml, with the extracted wg_input | every bench of both configurations | - | - | - |
-| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met (run W4) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
+| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met against the transistors on the same CM ramp, so the model follows the ramped reading through the handover (run W4) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
 | Datasheet | doc/datasheet.rst, from run W3 | its sections 4 to 8 | its sections 4 and 5 | its sections 4 and 5 | its sections 4 to 6 |
 
 The layout of wg_input, drawn by `make layout-png`:
@@ -132,6 +134,8 @@ Each command does its own set-up (pip packages, the xschem start-up folder in HO
 | `make char` | repeats the unit-pair run that sets the tail ratio k |
 
 A part is trimmed with one measurement: gm at code 16 with the input CM at VDD/2, then `python3 -m wgmeas.trim_code --range 1 --gm 93.2e-6`, which prints the code to apply (section 6 of the datasheet).
+
+The code holds gm at its target only at the supply and temperature at which gm was measured. At a fixed code, gm moves with temperature and supply by much more than the trim's accuracy, so the code is found again where they change.
 
 `.ci/run` installs what CI needs, calls `make test` and prints the verdict of each configuration. The IP has no logic beyond the static inverters of its digital pins, so it has no logic bench and no OpenROAD flow.
 

@@ -6,4 +6,4 @@ Cause: not found. The same sweep converges directly without the load instance, a
 
 First fix, in the benches: the gm sweeps stepped 50 mV, and the trim body took its mid-supply pair from the sweeps instead of from operating points, and a gm_cm run took about 15 s outside the sign-off. Under the sign-off's start-up file, which puts the simulator in its HSPICE mode, the DC sweeps again needed gmin stepping at every point.
 
-Fix as built, in the benches, not in the circuit: gm_cm and the trim body ramp the input CM in a transient at 50 mV/us while the differential input toggles +/-5 mV every 0.5 us, and read each pair of output currents at the end of a half period, after the gm loop has settled. The trim body holds the CM at VDD/2 for 2 us first for its mid-supply pair.
+Fix as built, in the benches, not in the circuit: gm_cm and the trim body ramp the input CM in a transient at 50 mV/us while the differential input toggles +/-5 mV every 0.5 us, and read each pair of output currents at the end of a half period. Through the handover the gm control has not settled by then, so these benches understate the static variation (README, section 3). The trim body holds the CM at VDD/2 for 2 us first for its mid-supply pair.
