@@ -255,8 +255,8 @@ from run W3 unless the row names another run.
 
 A reading of run W3's design and its operating points raised the cases
 below. Each has its fix as built and the run or test that covers it;
-figures are from run W4 (the whole sign-off named in the README) unless
-the row names another run.
+figures are from run W4, the whole sign-off of 2026-12-25 started at
+18:04, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ the row names another run.
        of itself over a copy of the master at 3 x 17/16 I_T, so no
        comparator node remains (doc/failures, N command path too coarse
        for matching). The worst of the 40 sign-off samples is
-       given in the README for run W4.
+       10.4 % (sample 4, low range).
      - gm_flat_mismatch; make mismatch-yield (100 of 100 within 15 % in
        each range, worst 11.67 %).
    * - 14b
@@ -397,8 +397,8 @@ the schematic). Its findings and the action taken are below.
        P-only gm is 0.905 at ss_hot and 1.00 at the cold corners.
      - moderate
      - Not changed; the landed design behaved the same. The hot corners
-       set the plateau as the minimum of gm_flat (the worst corner of
-       run W4 is named in the README).
+       set the plateau as the minimum of gm_flat as read on the CM ramp
+       of run W4.
      - gm_flat at every corner.
    * - R3
      - The clamp knee gives a peak whose top 1 % is about 25 mV wide,

@@ -41,9 +41,9 @@ The top-level subcircuit `woodgrain` has these ports, in this order. `woodgrain_
 
 Every row below is judged by `signoff`, the project's sign-off tool, which must be on PATH (it is part of the machine image, as are ngspice, xschem, Magic and OpenVAF). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints first.
 
-Run W4 is `.ci/run` (which calls `make test`) on a clean clone of commit 33c47a6 with an empty HOME, started 2026-12-25 at 18:04: the pytest suite (431 tests), then `signoff run` of both configurations. It took 32 min 50 s of wall time on 8 cores from start to finish of make test (build/test/run.txt: wall_s = 1970; time of .ci/run: real 33m02s, user 230.5 min), which is over the 25 minutes that the architecture allows, and stands in signoff/pending as `signoff_wall_time`. The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. In the models configuration signoff/woodgrain.toml all 23 spec items passed, gm_flat_mismatch among them: the 40 fixed-seed samples at tt are all within 15 %, the worst 10.4 % (sample 4, low range). Three of the four planted faults were caught; the fourth, dac_msb_half, is a listed miss (below), so the models configuration ended in SIGNOFF OPEN. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every transistor figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone, and model_agreement compares the Verilog-A model with those transistors.
+Run W5 is `.ci/run` (which calls `make test`) on a clean clone of commit e16577d with an empty HOME, started 2026-12-26 at 03:42: the pytest suite (431 tests), then `signoff run` of both configurations. It took 34 min 58 s of wall time on 8 cores from start to finish of make test (build/test/run.txt: wall_s = 2098; time of .ci/run: real 35m11s, user 244.7 min), which is over the 25 minutes that the architecture allows, and stands in signoff/pending as `signoff_wall_time`. The clone lay outside the folder that holds the locked limits, so signoff's lock check was not applicable in either configuration. The project's limits files are unchanged since run W4 (commit 33c47a6), in which that check passed, and a checksum comparison with the lock (`rsync -rlnc`) found no difference after run W5. The analog configuration signoff/wg_input.toml ended in SIGNOFF PASS. In the models configuration signoff/woodgrain.toml all 23 spec items passed, gm_flat_mismatch among them: the 40 fixed-seed samples at tt are all within 15 %, the worst 10.4 % (sample 4, low range). Three of the four planted faults were caught; the fourth, dac_msb_half, is a listed miss (below), so the models configuration ended in SIGNOFF OPEN. In every bench of the models configuration wg_input is simulated from its extracted layout (capacitance only), and wg_bias, wg_fcasc and wg_cmfb from their schematics with estimated wire loads, so every transistor figure below comes from the extracted wg_input (signoff's own table labels these runs "on the schematic", because three cells are not drawn). input_gm_flat simulates the extracted wg_input alone, and model_agreement compares the Verilog-A model with those transistors.
 
-The table gives the figures of run W4 (build/signoff/woodgrain/spec/values.csv of that run): the worst value at tt in each range (low / high), and the worst value over the five corners with where it fell. Every row is met. The datasheet template (doc/datasheet.in.rst) was updated, but doc/datasheet.rst itself was not rebuilt from run W4 and still holds run W3's figures.
+The table gives the figures of run W5 (build/signoff/woodgrain/spec/values.csv of that run): the worst value at tt in each range (low / high), and the worst value over the five corners with where it fell. Every row is met, and every figure is the one that run W4 gave. doc/datasheet.rst and its curves were built from run W5 by `make datasheet plots` in the clone of that run.
 
 | Row | Limit | tt, 25 uS / 100 uS | Worst | Where |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The table gives the figures of run W4 (build/signoff/woodgrain/spec/values.csv o
 
 gm_flat, gm_flat_tt, gm_flat_stretch, trim_flat and input_gm_flat, and the curves of gm against input common mode, are read on a CM ramp of 50 mV/us with the input toggled by +/-5 mV every 0.5 us. The gm control lags this ramp through the handover, so they read the handover's dip and peak low and understate the static variation. The understatement is largest at the cold corners in the high range, where the static variation comes close to the limit.
 
-input_gm_flat, on the extracted wg_input alone in the analog configuration, is met at every corner in run W4. gm_flat_stretch, the 8 % stretch row, is met at tt (6.9 % in the low range); it gates nothing. doc/plots/gm_cm_tt.png still shows run W3's curve:
+input_gm_flat, on the extracted wg_input alone in the analog configuration, is met at every corner in run W5. gm_flat_stretch, the 8 % stretch row, is met at tt (6.9 % in the low range); it gates nothing. doc/plots/gm_cm_tt.png shows run W5's curve at tt:
 
 ![gm against input CM at tt](doc/plots/gm_cm_tt.png)
 
@@ -85,12 +85,12 @@ The mismatch yield was recorded once by `make mismatch-yield YIELD_SAMPLES=100` 
 | 25 uS | 100 | 100 | 7.97 % | 1.28 % | 11.67 % (10026) |
 | 100 uS | 100 | 100 | 7.52 % | 1.18 % | 10.52 % (10026) |
 
-The planted faults of run W4 are listed below.
+The planted faults of run W5 are listed below.
 
-| Fault | Patch | Caught by | Figure in W4 |
+| Fault | Patch | Caught by | Figure in W5, low / high range |
 |---|---|---|---|
 | clamp_left_out | the gates of the clamp devices XMK2A-C wired to their drains, in the schematic and the layout | gm_flat_tt | 27.9 / 29.0 % |
-| dac_msb_half | the DAC's most significant bit with half its units | function_tt: not caught, a listed miss | 6.07 / 5.00 % against 10 % |
+| dac_msb_half | the DAC's most significant bit with half its units | function_tt: not caught, a listed miss | 5.00 / 6.07 % against 10 % |
 | dac_msb_half_model | the same patch | model_agreement_tt | 19.3 / 19.9 % |
 | dac_bit3_half | the DAC's bit 3 with half its units | model_agreement_tt | 9.50 / 9.60 % |
 | input_crossed_gates (wg_input.toml) | the gates of one unit pair crossed in the layout | LVS of the analog configuration | mismatch found |
@@ -103,11 +103,11 @@ The views stand as follows.
 |---|---|---|---|---|---|
 | Schematic | spice/woodgrain.spice, hand-written | xschem, from cells/wg_input.cir | xschem, with estimated wire loads | xschem, with estimated wire loads | xschem, with estimated wire loads |
 | Layout | not drawn | layout/wg_input.tcl, 127.8 x 143.8 um | not drawn | not drawn | not drawn |
-| DRC | - | clean (KLayout deck and Magic), run W4 | - | - | - |
-| LVS | - | match, run W4 | - | - | - |
+| DRC | - | clean (KLayout deck and Magic), run W5 | - | - | - |
+| LVS | - | match, run W5 | - | - | - |
 | Extracted simulation | every bench of woodgrain.toml, with the extracted wg_input | every bench of both configurations | - | - | - |
-| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met against the transistors on the same CM ramp, so the model follows the ramped reading through the handover (run W4) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
-| Datasheet | doc/datasheet.rst, from run W3 | its sections 4 to 8 | its sections 4 and 5 | its sections 4 and 5 | its sections 4 to 6 |
+| Model | va/woodgrain.va, fitted at every corner by the model bench, model_agreement met against the transistors on the same CM ramp, so the model follows the ramped reading through the handover (run W5) | inside the top-level model | inside the top-level model | inside the top-level model | inside the top-level model |
+| Datasheet | doc/datasheet.rst, from run W5 | its sections 4 to 8 | its sections 4 and 5 | its sections 4 and 5 | its sections 4 to 6 |
 
 The layout of wg_input, drawn by `make layout-png`:
 
